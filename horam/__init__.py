@@ -1,0 +1,1 @@
+# Horam measurement scripts
