@@ -110,32 +110,64 @@ cq15 q15 vss 10f
 
 .control
 save clk xmacro.wl5 xmacro.wl6 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 10p 40n
+tran 50p 42n
 
 * access time of both reads that flip every bit
+* Word 6 holds 1 in the odd bits and word 5 in the even ones.
 let worst = 0
 let late_high = 0.9*vdd_cs
 let late_low = 0.1*vdd_cs
 let half = 0.5*vdd_cs
-foreach start 24e-9 34e-9
-  let tclk = -1
-  meas tran tclk when v(clk)=half rise=1 td=$start
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let tq = -1
-    * word 6 holds 1 in odd bits, word 5 in even ones
-    let up = ($bit % 2 = 1) = ($start < 30e-9)
-    if up
-      meas tran tq when v(q$bit)=late_high rise=1 td=$start
-    else
-      meas tran tq when v(q$bit)=late_low fall=1 td=$start
-    end
-    if tq < 0 or tclk < 0
-      echo "error: Q$bit did not settle after $start s"
-      quit 1
-    end
-    if tq - tclk > worst
-      let worst = tq - tclk
-    end
+let tclk25 = -1
+let tclk35 = -1
+meas tran tclk25 when v(clk)=$&half rise=1 td=24n
+meas tran tclk35 when v(clk)=$&half rise=1 td=34n
+if tclk25 < 0 or tclk35 < 0
+  echo "error: clock edge missing"
+  quit 1
+end
+foreach bit 1 3 5 7 9 11 13 15
+  let tq = -1
+  meas tran tq when v(q$bit)=$&late_high rise=1 td=24n
+  if tq < 0
+    echo "error: Q$bit did not rise in the read of word 6"
+    quit 1
+  end
+  if tq - tclk25 > worst
+    let worst = tq - tclk25
+  end
+end
+foreach bit 0 2 4 6 8 10 12 14
+  let tq = -1
+  meas tran tq when v(q$bit)=$&late_low fall=1 td=24n
+  if tq < 0
+    echo "error: Q$bit did not fall in the read of word 6"
+    quit 1
+  end
+  if tq - tclk25 > worst
+    let worst = tq - tclk25
+  end
+end
+foreach bit 0 2 4 6 8 10 12 14
+  let tq = -1
+  meas tran tq when v(q$bit)=$&late_high rise=1 td=34n
+  if tq < 0
+    echo "error: Q$bit did not rise in the read of word 5"
+    quit 1
+  end
+  if tq - tclk35 > worst
+    let worst = tq - tclk35
+  end
+end
+foreach bit 1 3 5 7 9 11 13 15
+  let tq = -1
+  meas tran tq when v(q$bit)=$&late_low fall=1 td=34n
+  if tq < 0
+    echo "error: Q$bit did not fall in the read of word 5"
+    quit 1
+  end
+  if tq - tclk35 > worst
+    let worst = tq - tclk35
   end
 end
 let t_access_ns = worst*1e9
@@ -145,10 +177,10 @@ let tw6 = -1
 let tw5 = -1
 let tf25 = -1
 let tf35 = -1
-meas tran tw6 when v(xmacro.wl6)=half fall=1 td=24n
-meas tran tf25 when v(clk)=half fall=1 td=24n
-meas tran tw5 when v(xmacro.wl5)=half fall=1 td=34n
-meas tran tf35 when v(clk)=half fall=1 td=34n
+meas tran tw6 when v(xmacro.wl6)=$&half fall=1 td=24n
+meas tran tf25 when v(clk)=$&half fall=1 td=24n
+meas tran tw5 when v(xmacro.wl5)=$&half fall=1 td=34n
+meas tran tf35 when v(clk)=$&half fall=1 td=34n
 if tw6 < 0 or tw5 < 0 or tf25 < 0 or tf35 < 0
   echo "error: word line or clock edge missing"
   quit 1

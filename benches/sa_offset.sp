@@ -79,8 +79,9 @@ repeat 13
   end
 end
 
-* report
+* report the signed split BL - BLB at which Q turns to 1
+* The sign is kept because the sigma of the magnitude reads about 0.6 of the offset's own sigma.
 let offset_mV = 500*($low + $high)
-echo "offset_mV = $&offset_mV"
+echo "sa_offset_mV = $&offset_mV"
 .endc
 .end

@@ -10,6 +10,7 @@ FORCE_QB_FILE = "rsnm_force_qb.dat"
 NODE_Q = "v(xcell.q)"
 NODE_QB = "v(xcell.qb)"
 MIN_POINTS = 4
+SPAN_TOLERANCE = 0.01
 
 
 class CurveError(Exception):
@@ -20,8 +21,11 @@ def read_curve(path):
     """Return (q, qb) of one DC sweep written by ngspice wrdata with vector names."""
     if not os.path.isfile(path):
         raise CurveError(f"{path}: no such file, the sweep did not run")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise CurveError(f"{path}: unreadable file ({error})") from None
     if not lines:
         raise CurveError(f"{path}: empty file")
 
@@ -33,12 +37,13 @@ def read_curve(path):
         raise CurveError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
 
     # parse every row, or reject the file
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise CurveError(f"{path}: line {number} has {len(row)} fields, the header {len(header)}")
     try:
         table = np.array([[float(field) for field in row] for row in rows])
     except ValueError as error:
         raise CurveError(f"{path}: unreadable number ({error})") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise CurveError(f"{path}: rows do not match the {len(header)} columns of the header")
     if not np.all(np.isfinite(table)):
         raise CurveError(f"{path}: non-finite value")
 
@@ -65,8 +70,8 @@ def lobe_squares(curve_q, curve_qb):
     A square with its diagonal on the line qb = q + d fits between the curves
     when its corners sit on them, so its side is half the distance in s = q + qb.
     Between the corners of either curve the distance is linear in d, so the
-    corners of both curves are the only candidates. A lobe that is closed
-    gives a negative side, the gap that the curves must open.
+    corners of both curves are the only candidates. A closed lobe gives
+    zero, because the curves still meet at the other lobe's stable point.
     """
     d_q, s_q = diagonal_form(*curve_q)
     d_qb, s_qb = diagonal_form(*curve_qb)
@@ -86,22 +91,38 @@ def static_noise_margin(curve_q, curve_qb):
     return min(lobe_squares(curve_q, curve_qb))
 
 
+def read_butterfly(folder):
+    """Both half-cell curves of the one instance, (force q, force qb)."""
+    curves = []
+    for name in (FORCE_Q_FILE, FORCE_QB_FILE):
+        q, qb = read_curve(os.path.join(folder, name))
+        print(f"rsnm: read {name}, {len(q)} points")
+        curves.append((q, qb))
+
+    # A sweep cut short at a line boundary still parses and gives a wrong
+    # square, so each forced node must run from ground to the highest level
+    # seen in either file, which is the supply held by the on pull-up.
+    top = max(np.max(node) for curve in curves for node in curve)
+    (forced_q, _), (_, forced_qb) = curves
+    for name, forced in ((FORCE_Q_FILE, forced_q), (FORCE_QB_FILE, forced_qb)):
+        low, high = np.min(forced), np.max(forced)
+        if low > SPAN_TOLERANCE * top or high < (1 - SPAN_TOLERANCE) * top:
+            raise CurveError(f"{name}: the forced node runs from {low:.3f} V to {high:.3f} V, "
+                             f"not over the whole supply of {top:.3f} V")
+    return curves
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("rsnm: SIGNOFF_DIR is not set", file=sys.stderr)
+        print("error: rsnm: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
-    # read both half-cell curves of the one instance
+    # read and measure both lobes
     try:
-        curves = []
-        for name in (FORCE_Q_FILE, FORCE_QB_FILE):
-            q, qb = read_curve(os.path.join(folder, name))
-            print(f"rsnm: read {name}, {len(q)} points")
-            curves.append((q, qb))
-        lobes = lobe_squares(*curves)
+        lobes = lobe_squares(*read_butterfly(folder))
     except CurveError as error:
-        print(f"rsnm: {error}", file=sys.stderr)
+        print(f"error: rsnm: {error}", file=sys.stderr)
         return 1
 
     # report the smaller lobe

@@ -1,0 +1,60 @@
+Horam active power
+* The controller wakes the macro, then alternates a write and a read of the
+* same word for 20 cycles at 100 MHz, with the address stepping by 7 and the
+* data changing every write. p_active is the mean power into the macro's VDD
+* over those 20 whole cycles. The kit cells and the host sit on their own
+* supply.
+
+.model horam_cosim d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/cosim/power.vvp"]
+.include $ROOT/benches/include/horam_harness.spice
+.include $ROOT/benches/include/checkerboard.ic
+.csparam vdd_cs={vdd}
+
+* supplies
+vvdd vdd 0 {vdd}
+vlogic logic 0 {vdd}
+vvss vss 0 0
+
+.control
+save clk cs done vvdd#branch
+tran 200p 280n
+
+* whole cycles from the first access on
+let half = 0.5*vdd_cs
+let tcs = -1
+let tstart = -1
+let iavg = 0
+meas tran tcs when v(cs)=$&half rise=1
+if tcs < 0
+  echo "error: CS never rose"
+  quit 1
+end
+meas tran tstart when v(clk)=$&half rise=1 td=$&tcs
+if tstart < 0
+  echo "error: no clock edge after CS rose"
+  quit 1
+end
+let tstop = tstart + 200e-9
+meas tran iavg avg vvdd#branch from=$&tstart to=$&tstop
+if iavg = 0
+  echo "error: supply current not measured"
+  quit 1
+end
+
+* CS must be high at all 20 rising edges
+let tlast = tstart + 190e-9
+let cslow = 1
+meas tran cslow min v(cs) from=$&tstart to=$&tlast
+if cslow < half
+  echo "error: CS fell before the last of the 20 access cycles"
+  quit 1
+end
+
+let p_active_uW = -iavg*vdd_cs*1e6
+let start_ns = tstart*1e9
+echo "start_ns = $&start_ns"
+echo "p_active_uW = $&p_active_uW"
+rusage time
+.endc
+.end

@@ -1,0 +1,29 @@
+Horam wake
+* The macro starts as after a long power-down: VDDP, bit lines and sense
+* nodes at 0 V, the cells at the checkerboard. The controller wakes it and
+* reads all 16 words, from 15 down to 0, while the address pins hold 0 through
+* the ramp. horam.wake judges every word and the wake time.
+
+.model horam_cosim d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/cosim/wake.vvp"]
+.include $ROOT/benches/include/horam_harness.spice
+.include $ROOT/benches/include/checkerboard.ic
+.include $ROOT/benches/include/decayed.ic
+.csparam vdd_cs={vdd}
+
+* supplies
+vvdd vdd 0 {vdd}
+vlogic logic 0 {vdd}
+vvss vss 0 0
+
+.control
+save clk cs we pd a0 a1 a2 a3 done err0 err1 err2 err3 err4 err5 err6 err7
+save xmacro.wl0 xmacro.wl1 xmacro.wl2 xmacro.wl3 xmacro.wl4 xmacro.wl5
+save xmacro.wl6 xmacro.wl7 xmacro.wl8 xmacro.wl9 xmacro.wl10 xmacro.wl11
+save xmacro.wl12 xmacro.wl13 xmacro.wl14 xmacro.wl15
+save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+tran 200p 260n
+write wake.raw
+rusage time
+.endc
+.end
