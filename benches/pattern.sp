@@ -28,7 +28,10 @@ save xmacro.xcol8.bl xmacro.xcol8.blb xmacro.xcol9.bl xmacro.xcol9.blb
 save xmacro.xcol10.bl xmacro.xcol10.blb xmacro.xcol11.bl xmacro.xcol11.blb
 save xmacro.xcol12.bl xmacro.xcol12.blb xmacro.xcol13.bl xmacro.xcol13.blb
 save xmacro.xcol14.bl xmacro.xcol14.blb xmacro.xcol15.bl xmacro.xcol15.blb
-tran 200p 880n
+* keep the default truncation tolerance, which the host's XSPICE devices
+* would otherwise lower to 1 for the whole circuit
+set xtrtol=7
+tran 200p 770n
 write pattern.raw
 rusage time
 .endc

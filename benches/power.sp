@@ -18,6 +18,9 @@ vvss vss 0 0
 
 .control
 save clk cs done vvdd#branch
+* keep the default truncation tolerance, which the host's XSPICE devices
+* would otherwise lower to 1 for the whole circuit
+set xtrtol=7
 tran 200p 280n
 
 * whole cycles from the first access on

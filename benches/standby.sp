@@ -34,13 +34,13 @@ xmacro vdd vss pd clk cs we a a a a d d d d d d d d d d d d d d d d
 
 .control
 save vvdd#branch xmacro.vddp
-tran 1n 3u
+tran 2n 10u
 
 * settle: the last two microseconds must agree within 1%
 let early = 0
 let late = 0
-meas tran early avg vvdd#branch from=1u to=2u
-meas tran late avg vvdd#branch from=2u to=3u
+meas tran early avg vvdd#branch from=8u to=9u
+meas tran late avg vvdd#branch from=9u to=10u
 if early = 0 or late = 0
   echo "error: supply current not measured"
   quit 1

@@ -21,9 +21,26 @@ save clk cs we pd a0 a1 a2 a3 done err0 err1 err2 err3 err4 err5 err6 err7
 save xmacro.wl0 xmacro.wl1 xmacro.wl2 xmacro.wl3 xmacro.wl4 xmacro.wl5
 save xmacro.wl6 xmacro.wl7 xmacro.wl8 xmacro.wl9 xmacro.wl10 xmacro.wl11
 save xmacro.wl12 xmacro.wl13 xmacro.wl14 xmacro.wl15
-save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 200p 260n
+save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xmacro.vddp
+* keep the default truncation tolerance, which the host's XSPICE devices
+* would otherwise lower to 1 for the whole circuit
+set xtrtol=7
+tran 200p 215n
 write wake.raw
+
+* VDDP 1 ns before PD falls, to show the decayed start
+let half = 0.5*vdd_cs
+let tpd = -1
+meas tran tpd when v(pd)=$&half fall=1
+if tpd < 0
+  echo "error: PD never fell"
+  quit 1
+end
+let tbefore = tpd - 1e-9
+let vddp_start = 1
+meas tran vddp_start find v(xmacro.vddp) at=$&tbefore
+let vddp_before_wake_mV = 1e3*vddp_start
+echo "vddp_before_wake_mV = $&vddp_before_wake_mV"
 rusage time
 .endc
 .end

@@ -60,7 +60,7 @@ Findings
      - The benches alone fill most of the CI time, and each planted fault
        reruns its row at every corner of that row.
      - Serious
-     - The planted fault aims at a row with one corner (active_power). The
+     - The planted fault aims at a row with one corner (standby). The
        pattern run is timed and the CPU budget redone from it in the README.
      - ``.ci/run`` prints its wall time.
    * - R6
@@ -86,8 +86,9 @@ Findings
      - A weak buffer on PD (about 0.55 pF) slows the header, and more than
        6 pF on VDDP breaks the wake budget.
      - Minor
-     - PD is driven by a kit buffer of strength 4 (``sg13g2_buf_4``). VDDP
-       carries about 1.5 pF of decap.
+     - PD is driven by a kit inverter of strength 4 (``sg13g2_inv_4``), fed
+       the inverted PD so that PD is high from the first instant of a run.
+       VDDP carries about 1.5 pF of decap.
      - ``benches/include/horam_host.spice``; wake bench.
    * - R10
      - The word-line end margin was set at ss, 0 C only, and the delay line

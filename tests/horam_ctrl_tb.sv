@@ -35,7 +35,7 @@ module horam_ctrl_tb;
   horam_host #(.MODE(MODE)) host (.pins_in, .pins_out);
 
   // Unpack the pins
-  assign pd     = pins_out[0];
+  assign pd     = ~pins_out[0];
   assign cs     = pins_out[1];
   assign mem_we = pins_out[2];
   assign done   = pins_out[23];

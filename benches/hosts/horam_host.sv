@@ -50,8 +50,11 @@ module horam_host #(
       mem_q[i] = pins_in[2 + i];
   end
 
+  // Send PD inverted, to an inverting pin driver
+  // The simulator's digital outputs start at 0 before the first event, so
+  // PD_N at 0 keeps the header off from the first instant of the run.
   always_comb begin
-    pins_out[0] = mem_pd;
+    pins_out[0] = ~mem_pd;
     pins_out[1] = mem_cs;
     pins_out[2] = mem_we;
     for (int i = 0; i < 4; i++)

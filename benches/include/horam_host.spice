@@ -7,7 +7,7 @@
 *   .model horam_cosim d_cosim simulation="ivlng" delay=10p
 *   + sim_args=["$ROOT/build/cosim/pattern.vvp"]
 * Its vectors are in = [CLK RST_N Q0..Q15] and
-* out = [PD CS WE A0..A3 D0..D15 DONE ERR0..ERR7], first node first.
+* out = [PD_N CS WE A0..A3 D0..D15 DONE ERR0..ERR7], first node first.
 
 .subckt horam_host CLK RST_N PD CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -48,23 +48,24 @@ aread [q_b0 q_b1 q_b2 q_b3 q_b4 q_b5 q_b6 q_b7
 * Controller and sequencer
 ahost [clk_s rst_s q_s0 q_s1 q_s2 q_s3 q_s4 q_s5 q_s6 q_s7
 + q_s8 q_s9 q_s10 q_s11 q_s12 q_s13 q_s14 q_s15]
-+ [pd_s cs_s we_s a_s0 a_s1 a_s2 a_s3
++ [pd_n_s cs_s we_s a_s0 a_s1 a_s2 a_s3
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7
 + d_s8 d_s9 d_s10 d_s11 d_s12 d_s13 d_s14 d_s15
 + done_s err_s0 err_s1 err_s2 err_s3 err_s4 err_s5 err_s6 err_s7] horam_cosim
 
 * Drive the macro pins through kit buffers
-adrive [pd_s cs_s we_s a_s0 a_s1 a_s2 a_s3
+adrive [pd_n_s cs_s we_s a_s0 a_s1 a_s2 a_s3
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7
 + d_s8 d_s9 d_s10 d_s11 d_s12 d_s13 d_s14 d_s15]
-+ [pd_b cs_b we_b a_b0 a_b1 a_b2 a_b3
++ [pd_n_b cs_b we_b a_b0 a_b1 a_b2 a_b3
 + d_b0 d_b1 d_b2 d_b3 d_b4 d_b5 d_b6 d_b7
 + d_b8 d_b9 d_b10 d_b11 d_b12 d_b13 d_b14 d_b15] horam_host_drive
 .model horam_host_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=50p t_fall=50p
 
 * PD carries the header gate and 32 clamps, about 0.55 pF
-xpd PD pd_b VDD VSS sg13g2_buf_4
+* PD comes inverted from the controller, so PD is high at time 0
+xpd PD pd_n_b VDD VSS sg13g2_inv_4
 xcs CS cs_b VDD VSS sg13g2_buf_2
 xwe WE we_b VDD VSS sg13g2_buf_2
 xa0 A0 a_b0 VDD VSS sg13g2_buf_2

@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Each failure met while building Horam is kept here with its cause and fix,
+newest last.
+
+Access bench measured no edge
+-----------------------------
+
+The first access bench stopped with "Q0 did not settle" although the
+waveforms showed every Q bit moving to its rail on time. The ``meas``
+lines named their threshold by a vector (``v(q0)=late_high``), which
+ngspice's ``meas`` does not read as a number. The thresholds are now
+substituted as values (``$&late_high``).
+
+The same bench then judged the wrong direction for half of the bits. Its
+direction flag was one chained comparison in a ``let``, which the control
+language did not evaluate as written. The bench now has one loop for the
+rising bits and one for the falling bits of each read, with no flag.
+
+Access bench ended before the last clock edge
+---------------------------------------------
+
+The word-line margin needs CLK falling after the second read, at 40.1 ns,
+and the transient stopped at 40 ns. It now runs to 42 ns.
+
+Read SNM accepted a cut sweep
+-----------------------------
+
+A sweep file cut off at a line boundary still parsed, and the script printed
+a margin from the part that was there (0.04 mV and 79 mV for a cell of
+202 mV), with a zero exit. The tests of ``horam/snm.py`` found it. The script
+now requires each forced node to run from ground to the top level of the
+sweep, and fails otherwise.
+
+Whole-macro runs too slow for their time-out
+--------------------------------------------
+
+The first wake and power runs did not finish within 15 minutes, and the
+first pattern run was on course for well over an hour. The decks set a
+50 ps print step, which ngspice also takes as the largest time step, and
+the Sparse solver was in use. Device evaluation takes about 90% of the run
+time, so the number of time points sets it. The decks now print at 200 ps
+and the solver is KLU. On the access bench this cut the run time to less
+than half with crossing times within 15 ps of a 10 ps run.
+
+Header on at the start of every host bench
+------------------------------------------
+
+The first wake run started with PD at 0 V and took 400 ps to raise it, so
+the header was on at the start and VDDP did not begin in the decayed state.
+The simulator's digital outputs are 0 until the controller's first event,
+and the controller enters reset only just after time 0. The host now sends
+PD inverted and the bench drives the pin through ``sg13g2_inv_4``, so PD is
+high from the first instant. The wake bench prints VDDP 1 ns before PD
+falls (``vddp_before_wake_mV``) to show the decayed start.
