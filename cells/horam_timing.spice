@@ -5,7 +5,8 @@
 * untrimmed long-channel inverters, about 0.19 ns a stage at tt, 1.2 V.
 * The SAE tap (d8) is set for 150 mV of bit-line split at ss, 1.08 V, 0 C,
 * where the thick-oxide read current is weakest against this line.
-* The word line ends at d11
+* The word line ends at d9, one stage after SAE, so that it falls more than
+* 1 ns before CLK at ss, 1.08 V, 85 C
 xd1p d1 CLK VDDP VDDP sg13_lv_pmos w=0.3u l=0.6u
 xd1n d1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.6u
 xd2p d2 d1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.6u
@@ -24,10 +25,6 @@ xd8p d8 d7 VDDP VDDP sg13_lv_pmos w=0.3u l=0.6u
 xd8n d8 d7 VSS VSS sg13_lv_nmos w=0.15u l=0.6u
 xd9p d9 d8 VDDP VDDP sg13_lv_pmos w=0.3u l=0.6u
 xd9n d9 d8 VSS VSS sg13_lv_nmos w=0.15u l=0.6u
-xd10p d10 d9 VDDP VDDP sg13_lv_pmos w=0.3u l=0.6u
-xd10n d10 d9 VSS VSS sg13_lv_nmos w=0.15u l=0.6u
-xd11p d11 d10 VDDP VDDP sg13_lv_pmos w=0.3u l=0.6u
-xd11n d11 d10 VSS VSS sg13_lv_nmos w=0.15u l=0.6u
 
 * access enable and precharge
 * PRE_N is high only while CLK and CS are both high
@@ -40,13 +37,13 @@ xprep PRE_N actb VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=4
 xpren PRE_N actb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * word-line enable
-* a static pulse from CLK rising to the inverted d11 edge
+* a static pulse from CLK rising to the inverted d9 edge
 xwlp0 wlenb CLK VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 xwlp1 wlenb CS VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
-xwlp2 wlenb d11 VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
+xwlp2 wlenb d9 VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 xwln0 wlenb CLK wls0 VSS sg13_lv_nmos w=0.75u l=0.13u
 xwln1 wls0 CS wls1 VSS sg13_lv_nmos w=0.75u l=0.13u
-xwln2 wls1 d11 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
+xwln2 wls1 d9 VSS VSS sg13_lv_nmos w=0.75u l=0.13u
 * eight predecoder NAND3 inputs and wire
 xwlenp WLEN wlenb VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 xwlenn WLEN wlenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -54,3 +54,15 @@ and the controller enters reset only just after time 0. The host now sends
 PD inverted and the bench drives the pin through ``sg13g2_inv_4``, so PD is
 high from the first instant. The wake bench prints VDDP 1 ns before PD
 falls (``vddp_before_wake_mV``) to show the decayed start.
+
+Word line ended too close to CLK falling when hot
+-------------------------------------------------
+
+At the slow corner (1.08 V) the word line fell only 0.62 ns before CLK at
+85 C, against the 1 ns that the timing needs (1.15 ns at 0 C), from
+``signoff sim signoff/horam.toml access --corner slow``. The word line ended
+at the eleventh stage of the delay line, three stages after SAE, and the
+thin-oxide line slows down hot. The word line now ends at the ninth stage,
+one stage after SAE, and the last two stages are gone. The same run then
+gave 1.67 ns at 0 C and 1.22 ns at 85 C, with read access unchanged
+(3.33 ns and 3.69 ns).

@@ -162,6 +162,12 @@ def judge(path, vdd):
     releases = crossings(time, vectors["pd"], vdd / 2, "fall")
     listed = ", ".join(f"{moment * 1e9:.1f} ns" for moment in releases)
     progress("pattern", f"pd released at {listed}" if listed else "pd never released")
+    rises = crossings(time, vectors["pd"], vdd / 2, "rise")
+    for rise in rises:
+        after = releases[releases > rise]
+        if after.size:
+            progress("pattern", f"power-down of {(after[0] - rise) * 1e9:.1f} ns from {rise * 1e9:.1f} ns; "
+                     "too short to reach the decayed state, which the wake bench covers")
     if writes != WRITES or reads != READS:
         raise JudgeError(f"{writes} writes and {reads} reads, the pattern has {WRITES} and {READS}")
 
