@@ -136,6 +136,21 @@ Findings
      - pattern bench, ``wordline_errors``; ``tests/test_pattern.py`` has the
        aliased case.
 
+Results of the covering runs
+----------------------------
+
+The sign-off run of commit aac0ab0 (schematic, every corner) gave these
+figures for the findings above. The wake bench read all 16 words right at
+every corner, with t_wake from 11.58 ns (fast) to 13.10 ns (slow) and a
+word-line peak of at most 59 mV during the ramp (R1, R2, R3, C2). The
+pattern bench never had more than one word line above VDD/2, and every
+access raised exactly its own word line (R6, C3). The smallest bit-line split
+at SAE was 490 mV at the slow corner, against the 90 mV that the pattern
+bench requires, and the offset sigma was at most 11.46 mV (C1). The word line
+fell 1.22 ns before CLK at the slow corner and 85 C (R10). Standby was
+63.9 nA at fast and 85 C (R4). The whole sign-off took 28 minutes on 8 cores
+(R5).
+
 Cases that held
 ---------------
 

@@ -28,13 +28,35 @@ sequences access, power-down and wake-up.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with
-estimated wire loads, the kit's PSP models in ngspice-45). Nothing is drawn
-or extracted yet, and the Python model is not built. The run that made each
-figure is named beside it: `signoff sim signoff/horam.toml BENCH --corner
-CORNER` or the whole `signoff run signoff/horam.toml`.
+Every figure below comes from the schematic: hand-written SPICE with
+estimated wire loads and the kit's PSP models in ngspice-45. Nothing is
+drawn or extracted yet, and the Python model is not built. All figures come
+from commit aac0ab0. "Sign-off" is the whole `signoff run
+signoff/horam.toml`, which ended SIGNOFF OPEN, and "typical" is
+`signoff sim signoff/horam.toml BENCH --corner typical`.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Worst corner | Run | Source |
+|---|---|---|---|---|---|
+| pattern_typical, pattern (bit errors) | 0 | 0 | 0 at every corner | sign-off | schematic |
+| standby (nA, at 85 C) | at most 200 (stretch 100) | 8.36 | 63.9 at fast | typical; sign-off | schematic |
+| read_access (ns) | at most 6 at slow, 0 and 85 C | 2.28 at 0 C, 2.62 at 85 C | 3.69 at slow, 85 C | typical; sign-off | schematic, column not extracted yet |
+| wake (ns) | at most 20 | 12.21 | 13.10 at slow | sign-off | schematic |
+| read_snm (mV, mean minus 3 sigma at 1.08 V) | at least 40 | 225.4 | 178.7 at fs | sign-off | schematic |
+| write_margin (mV, mean minus 3 sigma at 1.08 V, 0 C) | at least 100 | 247.1 | 197.6 at sf | sign-off | schematic |
+| active_power (uW) | at most 200 | 158.5 | | sign-off | schematic |
+| sense_offset (mV, sigma, project row) | at most 15 | 10.90 | 11.46 at slow | sign-off | schematic |
+| model_standby, controller and flow rows | | not built | | | |
+
+The benches also print these figures, which no row of the specification
+gates:
+
+| Figure | Typical | Range over the corners | Run |
+|---|---|---|---|
+| Largest number of word lines above VDD/2 at once (pattern) | 1 | 1 | sign-off |
+| Smallest bit-line split at SAE (pattern, counted as an error below 90 mV) | 799 mV | 490 mV at slow to 1044 mV at fast | sign-off |
+| Word line falling to CLK falling (access) | 2.68 ns at 0 C, 2.28 ns at 85 C | 1.22 ns at slow, 85 C | typical; sign-off |
+| Peak word-line voltage during the wake ramp | 41 mV | 38 to 59 mV | sign-off |
+| VDDP 1 ns before PD falls (wake, decayed start) | 1.4 mV | -1.5 to 3.9 mV | sign-off |
 
 Items not met or not built are listed in `signoff/pending`, which CI prints.
 
@@ -97,4 +119,25 @@ d_cosim and reaches the macro pins through kit standard cells (PD through
 
 ## CPU time
 
-CPU_TABLE
+Each ngspice run uses one thread. The times below are ngspice's analysis
+times in the sign-off run of commit aac0ab0 on the 8-core build machine, with
+all eight cores busy.
+
+| Bench | Runs | Time a run | CPU in all |
+|---|---|---|---|
+| pattern (770 ns, about 2,500 PSP devices and the controller) | 5 corners | 22.7 to 25.1 min (24.7 at typical) | 121 min |
+| wake (215 ns) | 5 corners | 6.4 to 7.3 min | 34 min |
+| power (280 ns) | 1 | 8.6 min | 8.6 min |
+| standby (10 us) | 1, and 1 more for the planted fault | about 2.5 min | 5 min |
+| access (42 ns) | 2 temperatures | about 1.5 min | 3 min |
+| sa_offset | 30 samples at 5 corners | about 8 s | 20 min |
+| rsnm, write_margin | 30 samples at 5 corners each | a few seconds | a few minutes |
+
+The architecture budgeted 15 minutes for a pattern run. The measured run is
+about 25 minutes, so the pattern corners set the wall time of the whole
+sign-off: 28 minutes (spec 25 min, planted fault 2.5 min). Everything else
+packs beside the five pattern runs on 8 cores. The pattern, wake and power
+benches keep ngspice's default truncation tolerance (`set xtrtol=7`), since the
+controller's XSPICE devices would otherwise lower it to 1 and double the run
+time.
+
