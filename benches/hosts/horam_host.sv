@@ -100,7 +100,7 @@ module horam_host #(
     errors = (bit_errors > 255) ? 8'd255 : bit_errors[7:0];
   endtask
 
-  // Issue one request and wait until it is taken
+  // Send one request and wait until it is taken
   task automatic access(input logic write, input logic [3:0] word, input logic [15:0] data);
     req   <= 1'b1;
     we    <= write;
