@@ -3,10 +3,11 @@
 
 * delay line
 * untrimmed long-channel inverters, about 0.19 ns a stage at tt, 1.2 V.
-* The SAE tap (d8) is set for 150 mV of bit-line split at ss, 1.08 V, 0 C,
-* where the thick-oxide read current is weakest against this line.
-* The word line ends at d9, one stage after SAE, so that it falls more than
-* 1 ns before CLK at ss, 1.08 V, 85 C
+* L 0.6 um gives the delay with few stages, and 2:1 pMOS keeps the edges even.
+* The SAE tap (d8) was placed for at least 150 mV of bit-line split at ss,
+* 1.08 V, 0 C. The pattern sign-off run gives 490 mV there, so SAE could move
+* earlier. The word line ends at d9, one stage after SAE, so that it falls
+* more than 1 ns before CLK at ss, 1.08 V, 85 C
 xd1p d1 CLK VDDP VDDP sg13_lv_pmos w=0.3u l=0.6u
 xd1n d1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.6u
 xd2p d2 d1 VDDP VDDP sg13_lv_pmos w=0.3u l=0.6u
@@ -28,6 +29,7 @@ xd9n d9 d8 VSS VSS sg13_lv_nmos w=0.15u l=0.6u
 
 * access enable and precharge
 * PRE_N is high only while CLK and CS are both high
+* NAND2 of 1 um drives the 4 um PRE_N driver gate in an estimated 50 ps
 xactp0 actb CLK VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 xactp1 actb CS VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 xactn0 actb CLK acts VSS sg13_lv_nmos w=1u l=0.13u
@@ -38,6 +40,8 @@ xpren PRE_N actb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * word-line enable
 * a static pulse from CLK rising to the inverted d9 edge
+* NAND3 with 0.75 um nMOS, so the three-high stack pulls as one 0.25 um
+* device would, and 0.5 um pMOS, enough for the 1 um WLEN driver gate
 xwlp0 wlenb CLK VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 xwlp1 wlenb CS VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
 xwlp2 wlenb d9 VDDP VDDP sg13_lv_pmos w=0.5u l=0.13u
@@ -49,6 +53,8 @@ xwlenp WLEN wlenb VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 xwlenn WLEN wlenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * read enable
+* minimum devices: rd loads only the three SAE NAND inputs and sets no edge,
+* since WE is steady over the whole high phase
 xwebp web WE VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
 xwebn web WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xrdp0 rdb CS VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
@@ -60,6 +66,8 @@ xrdin rd rdb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * sense enable
 * SAE falls with CLK, so a read must resolve in the high phase
+* NAND3 with 1.5 um nMOS fires the 4 um SAE driver gate in an estimated 60 ps,
+* so the d8 tap alone sets the sense time
 xsap0 saeb CLK VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 xsap1 saeb rd VDDP VDDP sg13_lv_pmos w=1u l=0.13u
 xsap2 saeb d8 VDDP VDDP sg13_lv_pmos w=1u l=0.13u
@@ -71,6 +79,7 @@ xsaep SAE saeb VDDP VDDP sg13_lv_pmos w=4u l=0.13u ng=4
 xsaen SAE saeb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * write pulse
+* NAND2 of 0.6 um drives the 3 um WPULSE driver gate in an estimated 60 ps
 xwpp0 wpb WLEN VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xwpp1 wpb WE VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xwpn0 wpb WLEN wps VSS sg13_lv_nmos w=0.6u l=0.13u

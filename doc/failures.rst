@@ -28,26 +28,38 @@ Read SNM accepted a cut sweep
 -----------------------------
 
 A sweep file cut off at a line boundary still parsed, and the script printed
-a margin from the part that was there (0.04 mV and 79 mV for a cell of
-202 mV), with a zero exit. The tests of ``horam/snm.py`` found it. The script
+a margin from the part that was there, with a zero exit. One fs sample of
+``signoff sim signoff/horam.toml rsnm``, a cell of 202 mV, cut by hand after
+100 and 300 lines, gave 0.04 mV and 79 mV. The tests of ``horam/snm.py``
+found it. The script
 now requires each forced node to run from ground to the top level of the
 sweep, and fails otherwise.
 
 Whole-macro runs too slow for their time-out
 --------------------------------------------
 
-The first wake and power runs did not finish within 15 minutes, and the
-first pattern run was on course for well over an hour. The decks set a
-50 ps print step, which ngspice also takes as the largest time step, and
-the Sparse solver was in use. Device evaluation takes about 90% of the run
-time, so the number of time points sets it. The decks now print at 200 ps
-and the solver is KLU. On the access bench this cut the run time to less
-than half with crossing times within 15 ps of a 10 ps run.
+The first wake and power runs (``signoff sim signoff/horam.toml wake
+--corner typical``, and the same for power) did not finish within their
+15-minute time-out, and the first pattern run had used about 27 CPU minutes
+without finishing when it was stopped. The decks set a 50 ps print step,
+which ngspice also takes as the largest time step, and the Sparse solver was
+in use. Device evaluation took 90% of the analysis time (``rusage`` of a
+20 ns run of the access deck at typical, 0 C, run by hand outside signoff),
+so the number of time points sets the run time. In that 20 ns run, KLU and a
+200 ps step took 46 s against 148 s for Sparse and a 10 ps step, with the
+word-line, SAE and Q crossings within 15 ps.
+
+The host's XSPICE devices also made ngspice lower its truncation tolerance
+(trtol) from 7 to 1 for the whole circuit. The typical wake run took 895 s
+of analysis with trtol at 1 and 415 s with ``set xtrtol=7``, the value that
+every analog-only bench runs at, and gave the same t_wake within 0.1 ns
+(12.14 and 12.15 ns). The host benches now set it.
 
 Header on at the start of every host bench
 ------------------------------------------
 
-The first wake run started with PD at 0 V and took 400 ps to raise it, so
+The first wake run (``signoff sim signoff/horam.toml wake --corner
+typical``) started with PD at 0 V and took 400 ps to raise it, so
 the header was on at the start and VDDP did not begin in the decayed state.
 The simulator's digital outputs are 0 until the controller's first event,
 and the controller enters reset only just after time 0. The host now sends

@@ -78,13 +78,17 @@ def test_garbled_header_fails(tmp_path, field, garbled, reason):
         read(copy)
 
 
-def test_non_finite_number_fails(tmp_path):
+@pytest.mark.parametrize("offset, value, reason", [
+    (2, "nan", "non-finite"),
+    (3, "1.2.3", "unreadable number"),
+])
+def test_bad_value_fails(tmp_path, offset, value, reason):
     text = ASCII.read_text().splitlines(keepends=True)
     values = text.index("Values:\n")
-    text[values + 2] = "\tnan\n"
-    copy = tmp_path / "nan.rawfile"
+    text[values + offset] = f"\t{value}\n"
+    copy = tmp_path / "value.rawfile"
     copy.write_text("".join(text))
-    with pytest.raises(RawError, match="non-finite"):
+    with pytest.raises(RawError, match=reason):
         read(copy)
 
 
@@ -101,16 +105,6 @@ def test_single_point_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RawError, match="no such file"):
         read(tmp_path / "absent.raw")
-
-
-def test_unreadable_number_fails(tmp_path):
-    text = ASCII.read_text().splitlines(keepends=True)
-    values = text.index("Values:\n")
-    text[values + 3] = "\t1.2.3\n"
-    copy = tmp_path / "number.rawfile"
-    copy.write_text("".join(text))
-    with pytest.raises(RawError, match="unreadable number"):
-        read(copy)
 
 
 def test_mislabelled_point_fails(tmp_path):

@@ -53,7 +53,7 @@ ahost [clk_s rst_s q_s0 q_s1 q_s2 q_s3 q_s4 q_s5 q_s6 q_s7
 + d_s8 d_s9 d_s10 d_s11 d_s12 d_s13 d_s14 d_s15
 + done_s err_s0 err_s1 err_s2 err_s3 err_s4 err_s5 err_s6 err_s7] horam_cosim
 
-* Drive the macro pins through kit buffers
+* Drive the macro pins through kit cells
 adrive [pd_n_s cs_s we_s a_s0 a_s1 a_s2 a_s3
 + d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7
 + d_s8 d_s9 d_s10 d_s11 d_s12 d_s13 d_s14 d_s15]

@@ -139,5 +139,6 @@ sign-off: 28 minutes (spec 25 min, planted fault 2.5 min). Everything else
 packs beside the five pattern runs on 8 cores. The pattern, wake and power
 benches keep ngspice's default truncation tolerance (`set xtrtol=7`), since the
 controller's XSPICE devices would otherwise lower it to 1 and double the run
-time.
+time (895 s against 415 s of analysis for the typical wake run, see
+`doc/failures.rst`). A clean-clone run of `.ci/run` on commit e8f85b4 took 27 min 27 s.
 
