@@ -1,14 +1,12 @@
-* Horam sense amplifier delay, slow corner
-* run: mkdir -p /tmp/horam-run && cd /tmp/horam-run && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice -b /work/main/benches/blocks/sense_delay.sp
+Horam sense amplifier delay
+* One sense amplifier between two bit lines that a 20 kOhm source resistance
+* splits by 150 mV, about a cell's read current. Q must follow each read and
+* ignore the full-swing write of the opposite value that follows it.
 
-.lib cornerMOSlv.lib mos_ss
-.lib cornerMOShv.lib mos_ss
-.include ../../cells/horam_sense_amp.spice
+.include $ROOT/cells/horam_sense_amp.spice
 .include sg13g2_stdcell.spice
-.temp 0
-.param vdd=1.08 split=0.15 tedge=0.1n
+.param split=0.15 tedge=0.1n
 .csparam vhalf={vdd/2}
-.option method=gear reltol=1e-4
 
 * supplies
 vddp vddp 0 {vdd}
@@ -16,7 +14,6 @@ vss vss 0 0
 vpd pd 0 0
 
 * bit lines
-* The 20 kOhm source resistance passes about a cell's read current at 150 mV.
 * Reads at 4, 14, 24, 34 and 44 ns give 0, 1, 1, 0, 0. A full-swing write of
 * the opposite value follows each read while SAE is low, and Q must ignore it.
 vbl blsrc 0 pwl(0n {vdd} 2n {vdd} 3n {vdd-split} 6.5n {vdd-split} 6.6n {vdd}
@@ -49,7 +46,6 @@ xq qout q vddp vss sg13g2_buf_1
 cqout qout 0 5f
 
 .control
-set num_threads=1
 save v(sae) v(q)
 tran 5p 51n
 
