@@ -24,26 +24,4 @@ xcell15 BL BLB WL15 VDD VSS horam_bitcell
 xpre BL BLB PRE_N VDDP horam_precharge
 xwrite BL BLB D WPULSE VDDP VSS horam_write_driver
 xsense BL BLB SAE Q PD VDDP VSS horam_sense_amp
-
-* estimated wire loads
-* bit lines: about 45 um of Metal2 over the cells and periphery
-cbl BL VSS 9f
-cblb BLB VSS 9f
-* word lines: one cell width, about 4.5 um of Metal1 and Metal3 a column
-cwl0 WL0 VSS 1f
-cwl1 WL1 VSS 1f
-cwl2 WL2 VSS 1f
-cwl3 WL3 VSS 1f
-cwl4 WL4 VSS 1f
-cwl5 WL5 VSS 1f
-cwl6 WL6 VSS 1f
-cwl7 WL7 VSS 1f
-cwl8 WL8 VSS 1f
-cwl9 WL9 VSS 1f
-cwl10 WL10 VSS 1f
-cwl11 WL11 VSS 1f
-cwl12 WL12 VSS 1f
-cwl13 WL13 VSS 1f
-cwl14 WL14 VSS 1f
-cwl15 WL15 VSS 1f
 .ends

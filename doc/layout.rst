@@ -1,0 +1,402 @@
+Layout
+======
+
+Column layout
+-------------
+
+The column (``horam_column``) is drawn by ``layout/horam_column.py``, one
+klayout.db script under the kit's ordinary logic rules with no SRAM rule
+relaxations. It holds 16 bitcells between two tie rows and, below them, the
+write driver, the precharge and equaliser and the sense amplifier. Sixteen
+columns are placed side by side in the macro at the column pitch, without
+mirroring. You build it with ``make layout``, which runs
+``$PYTHON_EXE layout/horam_column.py build/gds/horam_column.gds`` and prints the
+column's size.
+
+Figures marked *drawn* come from the column as drawn, in a copy of the working
+tree whose ``cells/horam_column.spice`` has its estimated wire loads removed
+(LVS refuses ideal elements):
+``signoff run signoff/horam_column.toml --only drc,lvs,pex -j 2`` and
+``signoff extract signoff/horam_column.toml horam_column``, which writes the
+extracted netlist ``build/extracted/horam_column.spice``. Figures marked
+*prototype* come from the first bitcell, pair, 2 by 2 block and 16-row slice
+(kit decks ``ihp-sg13g2.drc`` and ``sg13g2_maximal.drc``, flat mode, one thread,
+and ``signoff run --only drc,lvs`` and ``signoff extract`` on a scratch
+configuration, in a copy of commit 1cccfa6). The column script draws the same
+cell. Figures marked *estimate* belong to blocks that are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result (*drawn*)
+   * - drc
+     - pass, no violation
+   * - lvs
+     - pass, 160 devices and 25 ports match
+   * - pex
+     - pass, 98.5 fF of wiring, 165 devices in the extracted netlist (the
+       tail and the two latch pairs are drawn as fingers)
+   * - ``layout/rules.py``
+     - tie distance 14.41 um (LU.b, at most 20 um), Metal1 wide space
+       0.830 um (M1.e, at least 0.22 um), all figures met
+
+Bitcell
+~~~~~~~
+
+The cell is 6.25 um wide and 1.75 um high (10.9 um2, *prototype*). It is
+point symmetric: the right half is the left half turned by 180 degrees about
+the cell centre. Every active strip runs vertically and every gate
+horizontally, parallel to the word line.
+
+::
+
+    x (um)  0   0.34-0.79   1.01   1.62    2.08   2.85  3.40   4.17   4.63   5.24   5.46-5.91  6.25
+            |   access      WL     stack   NWell  pull-ups     NWell  stack  WL     access     |
+            |   hv nMOS     cont   2x lv   edge   hv pMOS      edge   2x lv  cont   hv nMOS    |
+            |<- TGO 0-1.15 ->|                |<- TGO 2.20-4.05 ->|                |<- TGO 5.10-6.25
+
+    y 1.75  rails of the right half (BLB, VSS, VDD contacts), shared with the cell above
+    y 0.88  storage node q (left) and qb (right) on Metal1
+    y 0.22  gate row of the left inverter (qb), 0.19 for the access gate
+    y 0.00  rails of the left half (BL, VSS, VDD contacts), shared with the cell below
+
+The width is set by the thick-oxide and well rules across one half:
+
+* The access device (0.45 um) sits 0.34 um from the cell edge, so the thick
+  oxide reaches the edge with 0.34 um over the gate (TGO.c).
+* Its word-line poly contact sits beside it, 0.18 um of poly space from the
+  pull-down fingers.
+* The thick oxide covers the access device by 0.27 um and stays 0.27 um from
+  the thin pull-down stack (TGO.a, TGO.b).
+* The N-well stays 0.31 um from the stack (NW.d) and covers the thick
+  pull-up by 0.62 um (NW.c1).
+* The two pull-ups are 0.55 um apart, which holds the cross-coupling
+  contacts.
+
+The height is set by the cross coupling. Each inverter's gate poly runs from
+its stack through its own pull-up and ends in a poly contact under the other
+half's pull-up, 0.14 um from that pull-up's active (Cnt.e). The two gate rows
+must pass each other at different heights, and the second row must clear the
+first half's pull-up by 0.07 um (Gat.d). This gives 1.71 um, rounded up to
+1.75 um.
+
+The pull-down stack is one active strip with two fingers of one poly fork
+(notch 0.18 um), so the middle node (mq) has no contact. The stack and the
+pull-up are 0.2 um and 0.15 um wide at the gate and widen to 0.30 um at their
+contacts. The widening must stay 0.07 um from the gate (Gat.d), which moves
+the gates 0.22 um from the rail contact instead of the 0.19 um that Cnt.f
+alone allows.
+
+Rows are mirrored in pairs about their rail edges. Two mirrored cells share
+the BL and BLB contacts, the VSS contacts of the stacks and the VDD contacts
+of the pull-ups. The pairs do not make the two bit lines equal. BLB is shared
+inside each pair, so it has 8 contacts, all shared. BL is shared between pairs,
+so it has 9, and the two at the array ends are unshared. BL therefore carries
+about 0.11 fF more drain junction than BLB (a shared contact is 0.086 um2 of
+drain a cell, an unshared one 0.153 um2). At the other edge the storage-node
+active areas of the two cells are 1.44 um apart.
+
+Wiring
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 14 48
+
+   * - Net
+     - Layer
+     - Direction
+     - Place
+   * - BL, BLB
+     - Metal2, 0.24 um
+     - vertical
+     - x = 0.565 and 5.685 um, over the access devices, from the top cell
+       through the write driver to the precharge and isolation strips
+   * - VSS (array)
+     - Metal2, 0.24 um
+     - vertical
+     - x = 1.62 and 4.63 um, over the stacks, down into the write driver
+   * - VDD
+     - Metal2, 0.24 um
+     - vertical
+     - x = 2.85 and 3.40 um, over the pull-ups
+   * - VDD, VSS straps
+     - Metal3, 0.30 um
+     - horizontal
+     - in each tie row, edge to edge, joining both halves and the
+       neighbouring columns
+   * - WL0 to WL15
+     - Metal3, 0.29 um
+     - horizontal
+     - at mid height of each cell, edge to edge; a poly, Metal1, Metal2 and
+       Metal3 stack at x = 1.01 and 5.24 um
+   * - q, qb
+     - Metal1
+     - horizontal
+     - inside the cell only
+   * - sl, slb
+     - Metal2, 0.2 um
+     - vertical
+     - x = 1.555 and 4.695 um, from the isolation devices through both latch
+       pairs to the latch-node inverters
+   * - D, db
+     - Metal2, 0.2 um
+     - vertical
+     - D at x = 5.18 um from the bottom edge to the write driver; db at
+       x = 1.07 um from the data inverter to the write driver, reaching it
+       across row A on Metal3
+   * - Q
+     - Metal2, 0.2 um
+     - vertical
+     - x = 1.90 um, from the keeper and output driver to the bottom edge
+   * - PRE_N, SAE, WPULSE, PD
+     - Metal3, 0.2 um
+     - horizontal
+     - over the periphery, edge to edge; SAE has two more lines, under the
+       tail and in row B, joined on Metal2 at x = 0.565 and 3.125 um
+   * - VDDP, VSS (periphery)
+     - Metal3, 0.2 to 0.28 um
+     - horizontal
+     - over each tie row, edge to edge, joined inside the column on Metal2
+       (VSS at x = 2.1, 4.15 and 0.565 um, VDDP at x = 3.125 and 5.685 um)
+
+Metal4 and above are left free for the macro's supply grid. Every port is
+labelled on its metal in the top cell (text on 10/25 and 30/25), and BL and
+BLB are labelled as well.
+
+Thick oxide, wells and ties
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ThickGateOx is drawn in the array as three vertical stripes that run through
+all 16 rows and both tie rows (x = 0 to 1.15, 2.20 to 4.05 and 5.10 to
+6.25 um), so neighbouring rows need no oxide spacing. The stripes inside a cell
+are 1.05 um apart (TGO.e needs 0.86 um). The edge stripes touch the cell edge
+and merge with those of the neighbouring column into one 2.30 um stripe. The
+N-well of the pull-ups is one vertical stripe (x = 2.08 to 4.17 um) on VDD, and
+pSD covers x = 2.37 to 3.88 um, which gives the hv pull-up gate the 0.40 um of
+pSD.i1.
+
+The array has a tie row at each end, 1.30 um high. It holds a substrate tie
+(0.30 by 0.45 um of P+ with one contact) under each VSS track, an N-well tie
+(0.45 by 0.30 um with one contact) between the VDD tracks, and the Metal3 VDD
+and VSS straps. The substrate ties are outside the thick oxide, the N-well tie
+is inside it, which is why the N-well must reach 0.62 um below it (NW.e1) and
+sets the tie row's height.
+
+The periphery has two VDDP N-wells, each edge to edge so that it merges with
+the neighbouring column's. The upper one starts 2.55 um below the array, which
+keeps it 0.24 um from the write driver's substrate ties (NW.f) and more than
+1.8 um from the array's VDD well (NW.b1). Every periphery band has its own row
+of ties with a contact about every 0.5 um. The only thick-oxide device in the
+periphery, the hv Q clamp, sits in its own ThickGateOx island of 1.35 by
+1.67 um, which covers its active by 0.27 um and its gate by 0.34 um (TGO.a,
+TGO.c). The island is far more than 0.86 um from any other thick oxide, and the
+clamp's active is 0.63 um from the VDDP well (NW.d1 needs 0.62 um).
+
+With the array's tie rows at both ends and the periphery's rows, the farthest
+N+ area lies 14.41 um from a substrate tie with a contact (LU.b allows 20 um;
+*drawn*, ``$PYTHON_EXE layout/rules.py build/gds/horam_column.gds``). A tie row
+in the middle of the array is not needed. If the array grows to 64 rows, it
+needs one every 20 rows.
+
+Periphery
+~~~~~~~~~
+
+The periphery is stacked under the array, in this order from the array down:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 56 18
+
+   * - Band
+     - Contents
+     - Height (*drawn*)
+   * - Write driver, P-well
+     - one stack under each bit line (bit line, WPULSE, data, VSS), the
+       WPULSE gate line across both, substrate ties; it fills the 1.8 um
+       that separates the two wells
+     - 2.55 um
+   * - VDDP well
+     - N-well ties, a strip under each bit line (VDDP, PRE_N, bit line, SAE,
+       latch node) holding the precharge and isolation devices, the
+       equaliser between them, the pMOS latch pair
+     - 5.55 um
+   * - P-well
+     - nMOS latch pair, tail, substrate ties
+     - 7.40 um
+   * - Logic rows
+     - row A (nMOS above pMOS): keeper, latch-node inverters, data inverter;
+       N-well ties shared with row B; row B (pMOS above nMOS): output
+       drivers and gated NAND; the hv Q clamp in its island; substrate ties
+     - 8.11 um
+   * - Total
+     -
+     - 23.61 um
+
+The data inverter (xdbp 0.6 um, xdbn 0.3 um) sits at the right end of row A,
+xdbp in the VDDP well that rows A and B share. D arrives on its Metal2 track
+at x = 5.18 um, which runs from the bottom edge past row A to the BLB-side
+stack's gate. The inverter's output db goes across row A on Metal3 to its own
+track at x = 1.07 um and up to the BL-side stack's gate.
+
+D and db run beside the latch-node tracks and couple about 1.8 fF into sl
+and slb (*drawn*). This is harmless, because D only changes while CLK is low,
+when the precharge holds both bit lines and the isolation devices hold sl and
+slb to them.
+
+Sense amplifier matching
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decision pair (two lv nMOS, W 2 um, L 0.2 um) is drawn as two strips
+cross-coupled, A B over B A. Each strip holds one 1 um finger of each device,
+with the tail node in the middle of the strip and the drains, sl and slb, at
+its ends. sl and slb therefore carry the same diffusion. The pMOS pair (W
+0.6 um) is drawn the same way with 0.3 um fingers, with VDDP in the middle of
+each strip. The tail (2 um) is two 1 um fingers under the pair, symmetric
+about the column's centre line.
+
+The end dummies are poly lines on field oxide, 0.07 um beyond each strip end
+(Gat.d). They are tied to VSS beside the nMOS pair and to VDDP beside the
+pMOS pair. A dummy transistor does not work here. One gated by a supply stays
+in the LVS comparison, because LVS drops only devices whose drain, gate and
+source share one net. One with all its terminals on sl or slb is dropped, but
+Magic gives its source the node's whole metal area as junction (6.1 um2 on sl
+and 5.4 um2 on slb in a trial extraction), which would load the extracted
+latch nodes wrongly.
+
+Each strip's gates are contacted on two levels beside it, one near and one
+far. The second strip is routed as the mirror image of the first, so sl and
+slb each take one near and one far level and cross to their tracks on Metal3.
+BL and BLB reach the latch through mirror-image isolation devices, and both
+bit lines keep the same length and neighbours from the top cell to the
+isolation devices. The extracted wiring is 8.74 fF on sl and 8.66 fF on slb
+(*drawn*).
+
+Column size and loads
+~~~~~~~~~~~~~~~~~~~~~
+
+The column is 6.25 um wide and 54.21 um high: 30.6 um of array and tie rows
+and 23.61 um of periphery (*drawn*). Sixteen columns are 100 um wide. Two
+abutted columns pass the kit's decks with no error (*drawn*, a scratch GDS of
+two instances, both decks, flat mode, one thread).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Load
+     - Schematic estimate
+     - Drawn
+     - Source
+   * - Bit line, wire, top cell to the isolation devices
+     - 9 fF
+     - BL 8.07 fF, BLB 7.99 fF
+     - *drawn*, ``signoff extract``; about 3.2 fF of it is coupling to the
+       word lines
+   * - Word line, wire, a column
+     - 1 fF
+     - 1.75 fF (1.78 fF for WL0 and WL15)
+     - *drawn*, same run; coupling to BL, BLB, VSS, VDD and the neighbouring
+       word lines included
+   * - Latch node, wire
+     -
+     - sl 8.74 fF, slb 8.66 fF
+     - *drawn*, same run
+
+The word line is 75% above the schematic's estimate, so its 16 columns carry
+about 28 fF of wire instead of 16 fF. With the 32 access gates this uses up
+the 60 fF budget of the word-line driver, and the access bench on the
+extracted column is the check that the driver is still fast enough.
+
+The extracted netlist keeps the schematic's net names, with an instance's net
+written as instance_net. The storage nodes of cell 5 are ``xcell5_q`` and
+``xcell5_qb``, the latch nodes ``xsense_sl`` and ``xsense_slb``, and the bit
+lines ``bl`` and ``blb`` (in lower case).
+
+Abutment
+~~~~~~~~
+
+Columns abut without mirroring, at 6.25 um. In the array only ThickGateOx and
+the horizontal Metal3 lines touch the vertical edges. In the periphery the
+VDDP N-wells, the pSD of the precharge and isolation strips and the Metal3
+lines also touch them, and each merges with the same shape of the neighbouring
+column. Nothing else comes closer to an edge than 0.09 um (poly) or 0.27 um
+(active), so poly, active and Metal1 to Metal2 keep their spacing across the
+boundary. Mirrored placement of the array is also legal, because the edge
+stripes of thick oxide are the same on both sides.
+
+Word-line pitch
+~~~~~~~~~~~~~~~
+
+The word-line pitch is the cell height, 1.75 um. A row driver
+(``horam_row``) with its devices in a line along x and their widths along y
+needs fingers short enough to leave the active spacing between rows. The
+driver pMOS (2.5 um) fits as four fingers of 0.625 um and the driver nMOS
+(1 um) as two fingers of 0.5 um. The alternative is to place two rows'
+drivers side by side at a 3.5 um pitch. Both are *estimates*, because the
+decoder is not drawn yet. The pMOS sit in one VDDP N-well stripe that runs
+along all 16 drivers, and the nMOS and the clamp sit in a P-well stripe beside
+it. The eight predecoder outputs run vertically on Metal2 beside the drivers.
+
+Drawing method
+~~~~~~~~~~~~~~
+
+Every device is drawn as rectangles on the kit's layers, which gives the cell
+its dogbone contacts and its forked pull-down poly, and the keeper its
+0.15 um device. The kit's PCells (library SG13_dev) also load from
+``$PYTHON_EXE`` when ``pya`` is mapped to ``klayout.db`` and the kit's
+``pycell4klayout-api`` is on the path, but the column does not use them. Magic
+extracts the devices with the right model names and sizes (for example
+sg13_hv_nmos W 0.45 L 0.45, sg13_hv_pmos W 0.15 L 0.40 and sg13_lv_nmos W 0.2
+L 0.13 in the cell, and sg13_hv_nmos W 0.5 L 0.45 for the Q clamp).
+
+``layout/plot_column.py`` writes a layer view of the column, with its lower
+and upper halves side by side (``doc/horam_column.png``, from the working
+tree's GDS):
+``$PYTHON_EXE layout/plot_column.py build/gds/horam_column.gds doc/horam_column.png``.
+
+.. image:: horam_column.png
+
+Rules met in the layout
+~~~~~~~~~~~~~~~~~~~~~~~
+
+These rules failed on first drawing and set the geometry above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Rule
+     - Fix
+   * - Gat.d
+     - active widened for a contact must stay 0.07 um from the gate; the same
+       rule places the precharge strip's step to 1.0 um and the dummy poly
+   * - M1.b
+     - a cross-coupling stub must stay 0.18 um from the facing rail pad,
+       corners included
+   * - M1.d, V1.c1
+     - a Metal1 pad is at least 0.09 um2 and covers Via1 by 0.05 um on two
+       opposite sides (0.29 by 0.32 um)
+   * - M1.d, M2.d
+     - a stacked Via1 and Via2 with no wire needs 0.30 by 0.32 um of Metal1
+       and 0.144 um2 of Metal2
+   * - Act.d, pSD.k
+     - a tie is at least 0.122 um2 of active and 0.25 um2 of pSD
+   * - Cnt.b, Cnt.c
+     - a 0.45 by 0.30 um tie holds one contact, not two
+   * - V1.b, M3.b
+     - a tie row's vias keep 0.22 um from the cell's rail vias, and its two
+       Metal3 straps 0.21 um apart
+   * - Gat.b
+     - a gate contact in row B must stay 0.18 um from the next gate, which
+       widens the middle of the output and NAND strips to 0.40 and 0.43 um
+   * - NW.c
+     - the keeper's pMOS must sit 0.31 um inside the well at the column
+       edge
+   * - pSD.b
+     - the pSD of neighbouring pMOS strips is merged, not left 0.2 um apart
+   * - LVS
+     - the two halves' rails met only through the wells until the tie row
+       joined them on Metal3
