@@ -3,6 +3,8 @@
 IVERILOG ?= iverilog
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+# the kit's layout scripts want KLayout's own Python, given by $PYTHON_EXE
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 VENV        := build/venv
 VENV_PYTHON := $(VENV)/bin/python
@@ -19,7 +21,7 @@ mode_power   := 2
 CONFIG := signoff/horam.toml
 CORNER ?= typical
 
-.PHONY: all setup cosim test pattern bench signoff initial-state clean
+.PHONY: all setup cosim test pattern bench signoff initial-state layout rules clean
 
 all: cosim
 
@@ -44,19 +46,115 @@ $(COSIM_DIR):
 initial-state:
 	$(PYTHON) benches/include/initial_state.py benches/include
 
+# drawn column and the project's own kit-rule figures
+layout: build/gds/horam_column.gds
+
+build/gds/horam_column.gds: layout/horam_column.py
+	@test -n "$(LAYOUT_PYTHON)" || { echo "error: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
+	$(LAYOUT_PYTHON) layout/horam_column.py $@
+
+rules: layout
+	$(LAYOUT_PYTHON) layout/rules.py build/gds/horam_column.gds
+
 test: setup cosim
 	$(RUN) python -m pytest -q tests
 
 # the main job: the pattern bench at one corner
-pattern: setup cosim
+pattern: setup cosim layout
 	$(RUN) $(SIGNOFF) sim $(CONFIG) pattern --corner $(CORNER) --out build/sim/pattern
 
 # one bench at one corner, as in make bench BENCH=wake CORNER=slow
-bench: setup cosim
+bench: setup cosim layout
 	$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
 
-signoff: setup cosim
-	$(RUN) $(SIGNOFF) run $(CONFIG)
+# crossings of the specification's ranges, outside CI
+# One target a run, so make -j runs them side by side and make -k runs them
+# all. Every run names its supply and temperature, because they replace a
+# row's own conditions (rsnm and write_margin rows sit at 1.08 V).
+CROSSINGS      ?= build/crossings
+CROSSING_CORES ?= 1
+CROSSING_RUNS  := wake_ss_1v08_0c \
+                  wake_ss_1v08_85c \
+                  wake_ff_1v08_85c \
+                  wake_ff_1v32_0c \
+                  wake_sf_1v08_0c \
+                  wake_fs_1v32_0c \
+                  access_ss_1v08_0c \
+                  access_ss_1v08_85c \
+                  access_ff_1v08_85c \
+                  access_ff_1v32_0c \
+                  access_sf_1v08_0c \
+                  access_fs_1v32_0c \
+                  standby_ff_1v08_85c \
+                  sa_offset_ss_1v08_0c \
+                  sa_offset_ss_1v08_85c \
+                  sa_offset_ff_1v08_85c \
+                  sa_offset_ff_1v32_0c \
+                  sa_offset_sf_1v08_0c \
+                  sa_offset_fs_1v32_0c \
+                  rsnm_ss_1v08_0c \
+                  rsnm_ss_1v08_85c \
+                  rsnm_ff_1v08_85c \
+                  rsnm_ff_1v32_0c \
+                  rsnm_sf_1v08_0c \
+                  rsnm_fs_1v32_0c \
+                  write_margin_ss_1v08_0c \
+                  write_margin_ss_1v08_85c \
+                  write_margin_ff_1v08_85c \
+                  write_margin_ff_1v32_0c \
+                  write_margin_sf_1v08_0c \
+                  write_margin_fs_1v32_0c \
+                  access_ff_wiring120 \
+                  access_ss_wiring80
+
+.PHONY: crossings $(CROSSING_RUNS:%=crossing-%)
+crossings: $(CROSSING_RUNS:%=crossing-%)
+
+crossing-wake_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner slow --at vdd=1.08 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_ss_1v08_0c
+crossing-wake_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner slow --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_ss_1v08_85c
+crossing-wake_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner fast --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_ff_1v08_85c
+crossing-wake_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner fast --at vdd=1.32 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_ff_1v32_0c
+crossing-wake_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner sf --at vdd=1.08 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_sf_1v08_0c
+crossing-wake_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner fs --at vdd=1.32 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_fs_1v32_0c
+crossing-access_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner slow --at vdd=1.08 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ss_1v08_0c
+crossing-access_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner slow --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ss_1v08_85c
+crossing-access_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner fast --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ff_1v08_85c
+crossing-access_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner fast --at vdd=1.32 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ff_1v32_0c
+crossing-access_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner sf --at vdd=1.08 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_sf_1v08_0c
+# wiring against transistors: the extracted column with its wiring
+# capacitance scaled by 120% and 80% (benches/crossings.toml)
+WIRING := build/crossings/horam_column_wiring120.spice build/crossings/horam_column_wiring80.spice
+$(WIRING) &: build/gds/horam_column.gds benches/scale_wiring.py
+	mkdir -p build/crossings
+	$(RUN) $(SIGNOFF) extract signoff/horam_column.toml horam_column
+	$(PYTHON) benches/scale_wiring.py build/extracted/horam_column.spice 1.2 build/crossings/horam_column_wiring120.spice
+	$(PYTHON) benches/scale_wiring.py build/extracted/horam_column.spice 0.8 build/crossings/horam_column_wiring80.spice
+
+crossing-access_ff_wiring120: setup cosim $(WIRING) ; $(RUN) $(SIGNOFF) sim benches/crossings.toml access -D wiring=120 --corner ff_cwcs --at temp=0,85 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ff_wiring120
+crossing-access_ss_wiring80: setup cosim $(WIRING) ; $(RUN) $(SIGNOFF) sim benches/crossings.toml access -D wiring=80 --corner ss_cbcs --at temp=0,85 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ss_wiring80
+crossing-access_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner fs --at vdd=1.32 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_fs_1v32_0c
+crossing-standby_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) standby --corner fast --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/standby_ff_1v08_85c
+crossing-sa_offset_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner slow --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_ss_1v08_0c
+crossing-sa_offset_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner slow --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_ss_1v08_85c
+crossing-sa_offset_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner fast --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_ff_1v08_85c
+crossing-sa_offset_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner fast --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_ff_1v32_0c
+crossing-sa_offset_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner sf --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_sf_1v08_0c
+crossing-sa_offset_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner fs --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_fs_1v32_0c
+crossing-rsnm_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner slow --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_ss_1v08_0c
+crossing-rsnm_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner slow --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_ss_1v08_85c
+crossing-rsnm_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner fast --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_ff_1v08_85c
+crossing-rsnm_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner fast --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_ff_1v32_0c
+crossing-rsnm_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner sf --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_sf_1v08_0c
+crossing-rsnm_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner fs --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_fs_1v32_0c
+crossing-write_margin_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner slow --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_ss_1v08_0c
+crossing-write_margin_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner slow --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_ss_1v08_85c
+crossing-write_margin_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner fast --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_ff_1v08_85c
+crossing-write_margin_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner fast --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_ff_1v32_0c
+crossing-write_margin_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner sf --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_sf_1v08_0c
+crossing-write_margin_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner fs --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_fs_1v32_0c
+
+signoff: setup cosim layout
+	$(RUN) $(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
 clean:
 	rm -rf build

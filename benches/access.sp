@@ -1,8 +1,14 @@
 Horam read access
 * Reads of complementary words (5, 6, then 5 again) move every Q bit in both
 * directions. t_access runs from CLK at the macro pin (50%) to the slowest Q
-* bit within 10% of its final rail.
+* bit within 10% of its final rail. The bit-line split is the smallest
+* |BL - BLB| over the 16 columns as SAE crosses VDD/2 in each read.
 
+* every level that a configuration may leave out of its library
+.include $ROOT/cells/horam_timing.spice
+.include $ROOT/cells/horam_header.spice
+.include $ROOT/cells/horam_predecoder.spice
+.include $ROOT/cells/horam_row.spice
 .include $ROOT/cells/horam_decoder.spice
 .include $ROOT/cells/horam.spice
 * kit standard cells, found on the kit's source path
@@ -75,42 +81,59 @@ cq14 q14 vss 10f
 cq15 q15 vss 10f
 
 * stored words: checkerboard, word w bit b is (w + b) mod 2
-.ic v(xmacro.xcol0.xcell5.q)=1 v(xmacro.xcol0.xcell5.qb)=0
-.ic v(xmacro.xcol1.xcell5.q)=0 v(xmacro.xcol1.xcell5.qb)=1
-.ic v(xmacro.xcol2.xcell5.q)=1 v(xmacro.xcol2.xcell5.qb)=0
-.ic v(xmacro.xcol3.xcell5.q)=0 v(xmacro.xcol3.xcell5.qb)=1
-.ic v(xmacro.xcol4.xcell5.q)=1 v(xmacro.xcol4.xcell5.qb)=0
-.ic v(xmacro.xcol5.xcell5.q)=0 v(xmacro.xcol5.xcell5.qb)=1
-.ic v(xmacro.xcol6.xcell5.q)=1 v(xmacro.xcol6.xcell5.qb)=0
-.ic v(xmacro.xcol7.xcell5.q)=0 v(xmacro.xcol7.xcell5.qb)=1
-.ic v(xmacro.xcol8.xcell5.q)=1 v(xmacro.xcol8.xcell5.qb)=0
-.ic v(xmacro.xcol9.xcell5.q)=0 v(xmacro.xcol9.xcell5.qb)=1
-.ic v(xmacro.xcol10.xcell5.q)=1 v(xmacro.xcol10.xcell5.qb)=0
-.ic v(xmacro.xcol11.xcell5.q)=0 v(xmacro.xcol11.xcell5.qb)=1
-.ic v(xmacro.xcol12.xcell5.q)=1 v(xmacro.xcol12.xcell5.qb)=0
-.ic v(xmacro.xcol13.xcell5.q)=0 v(xmacro.xcol13.xcell5.qb)=1
-.ic v(xmacro.xcol14.xcell5.q)=1 v(xmacro.xcol14.xcell5.qb)=0
-.ic v(xmacro.xcol15.xcell5.q)=0 v(xmacro.xcol15.xcell5.qb)=1
-.ic v(xmacro.xcol0.xcell6.q)=0 v(xmacro.xcol0.xcell6.qb)=1
-.ic v(xmacro.xcol1.xcell6.q)=1 v(xmacro.xcol1.xcell6.qb)=0
-.ic v(xmacro.xcol2.xcell6.q)=0 v(xmacro.xcol2.xcell6.qb)=1
-.ic v(xmacro.xcol3.xcell6.q)=1 v(xmacro.xcol3.xcell6.qb)=0
-.ic v(xmacro.xcol4.xcell6.q)=0 v(xmacro.xcol4.xcell6.qb)=1
-.ic v(xmacro.xcol5.xcell6.q)=1 v(xmacro.xcol5.xcell6.qb)=0
-.ic v(xmacro.xcol6.xcell6.q)=0 v(xmacro.xcol6.xcell6.qb)=1
-.ic v(xmacro.xcol7.xcell6.q)=1 v(xmacro.xcol7.xcell6.qb)=0
-.ic v(xmacro.xcol8.xcell6.q)=0 v(xmacro.xcol8.xcell6.qb)=1
-.ic v(xmacro.xcol9.xcell6.q)=1 v(xmacro.xcol9.xcell6.qb)=0
-.ic v(xmacro.xcol10.xcell6.q)=0 v(xmacro.xcol10.xcell6.qb)=1
-.ic v(xmacro.xcol11.xcell6.q)=1 v(xmacro.xcol11.xcell6.qb)=0
-.ic v(xmacro.xcol12.xcell6.q)=0 v(xmacro.xcol12.xcell6.qb)=1
-.ic v(xmacro.xcol13.xcell6.q)=1 v(xmacro.xcol13.xcell6.qb)=0
-.ic v(xmacro.xcol14.xcell6.q)=0 v(xmacro.xcol14.xcell6.qb)=1
-.ic v(xmacro.xcol15.xcell6.q)=1 v(xmacro.xcol15.xcell6.qb)=0
+.ic v(xmacro.xcol0.xcell5_q)=1 v(xmacro.xcol0.xcell5_qb)=0
+.ic v(xmacro.xcol1.xcell5_q)=0 v(xmacro.xcol1.xcell5_qb)=1
+.ic v(xmacro.xcol2.xcell5_q)=1 v(xmacro.xcol2.xcell5_qb)=0
+.ic v(xmacro.xcol3.xcell5_q)=0 v(xmacro.xcol3.xcell5_qb)=1
+.ic v(xmacro.xcol4.xcell5_q)=1 v(xmacro.xcol4.xcell5_qb)=0
+.ic v(xmacro.xcol5.xcell5_q)=0 v(xmacro.xcol5.xcell5_qb)=1
+.ic v(xmacro.xcol6.xcell5_q)=1 v(xmacro.xcol6.xcell5_qb)=0
+.ic v(xmacro.xcol7.xcell5_q)=0 v(xmacro.xcol7.xcell5_qb)=1
+.ic v(xmacro.xcol8.xcell5_q)=1 v(xmacro.xcol8.xcell5_qb)=0
+.ic v(xmacro.xcol9.xcell5_q)=0 v(xmacro.xcol9.xcell5_qb)=1
+.ic v(xmacro.xcol10.xcell5_q)=1 v(xmacro.xcol10.xcell5_qb)=0
+.ic v(xmacro.xcol11.xcell5_q)=0 v(xmacro.xcol11.xcell5_qb)=1
+.ic v(xmacro.xcol12.xcell5_q)=1 v(xmacro.xcol12.xcell5_qb)=0
+.ic v(xmacro.xcol13.xcell5_q)=0 v(xmacro.xcol13.xcell5_qb)=1
+.ic v(xmacro.xcol14.xcell5_q)=1 v(xmacro.xcol14.xcell5_qb)=0
+.ic v(xmacro.xcol15.xcell5_q)=0 v(xmacro.xcol15.xcell5_qb)=1
+.ic v(xmacro.xcol0.xcell6_q)=0 v(xmacro.xcol0.xcell6_qb)=1
+.ic v(xmacro.xcol1.xcell6_q)=1 v(xmacro.xcol1.xcell6_qb)=0
+.ic v(xmacro.xcol2.xcell6_q)=0 v(xmacro.xcol2.xcell6_qb)=1
+.ic v(xmacro.xcol3.xcell6_q)=1 v(xmacro.xcol3.xcell6_qb)=0
+.ic v(xmacro.xcol4.xcell6_q)=0 v(xmacro.xcol4.xcell6_qb)=1
+.ic v(xmacro.xcol5.xcell6_q)=1 v(xmacro.xcol5.xcell6_qb)=0
+.ic v(xmacro.xcol6.xcell6_q)=0 v(xmacro.xcol6.xcell6_qb)=1
+.ic v(xmacro.xcol7.xcell6_q)=1 v(xmacro.xcol7.xcell6_qb)=0
+.ic v(xmacro.xcol8.xcell6_q)=0 v(xmacro.xcol8.xcell6_qb)=1
+.ic v(xmacro.xcol9.xcell6_q)=1 v(xmacro.xcol9.xcell6_qb)=0
+.ic v(xmacro.xcol10.xcell6_q)=0 v(xmacro.xcol10.xcell6_qb)=1
+.ic v(xmacro.xcol11.xcell6_q)=1 v(xmacro.xcol11.xcell6_qb)=0
+.ic v(xmacro.xcol12.xcell6_q)=0 v(xmacro.xcol12.xcell6_qb)=1
+.ic v(xmacro.xcol13.xcell6_q)=1 v(xmacro.xcol13.xcell6_qb)=0
+.ic v(xmacro.xcol14.xcell6_q)=0 v(xmacro.xcol14.xcell6_qb)=1
+.ic v(xmacro.xcol15.xcell6_q)=1 v(xmacro.xcol15.xcell6_qb)=0
 
 .control
+save xmacro.xcol0.xcell5_q
 save clk xmacro.wl5 xmacro.wl6 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save xmacro.sae xmacro.xcol0.bl xmacro.xcol0.blb xmacro.xcol1.bl xmacro.xcol1.blb
+save xmacro.xcol2.bl xmacro.xcol2.blb xmacro.xcol3.bl xmacro.xcol3.blb
+save xmacro.xcol4.bl xmacro.xcol4.blb xmacro.xcol5.bl xmacro.xcol5.blb
+save xmacro.xcol6.bl xmacro.xcol6.blb xmacro.xcol7.bl xmacro.xcol7.blb
+save xmacro.xcol8.bl xmacro.xcol8.blb xmacro.xcol9.bl xmacro.xcol9.blb
+save xmacro.xcol10.bl xmacro.xcol10.blb xmacro.xcol11.bl xmacro.xcol11.blb
+save xmacro.xcol12.bl xmacro.xcol12.blb xmacro.xcol13.bl xmacro.xcol13.blb
+save xmacro.xcol14.bl xmacro.xcol14.blb xmacro.xcol15.bl xmacro.xcol15.blb
 tran 50p 42n
+
+* check that the stored words reached the extracted cells
+let ic_q = -1
+meas tran ic_q find v(xmacro.xcol0.xcell5_q) at=0
+if abs(ic_q - 1) > 0.1
+  echo "error: the initial state did not reach xmacro.xcol0.xcell5_q"
+  quit 1
+end
 
 * access time of both reads that flip every bit
 * Word 6 holds 1 in the odd bits and word 5 in the even ones.
@@ -192,7 +215,39 @@ if m5 < m6
   let wl_margin_ns = 1e9*m5
 end
 
+* bit-line split at SAE in the reads of words 5, 6 and 5
+let split = 1e3
+foreach edge 15n 25n 35n
+  let tsae = -1
+  meas tran tsae when v(xmacro.sae)=$&half rise=1 td=$edge
+  if tsae < 0
+    echo "error: SAE did not fire in the read after $edge"
+    quit 1
+  end
+  let smallest = 1e3
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let vbl = 1e3
+    let vblb = 1e3
+    meas tran vbl find v(xmacro.xcol{$column}.bl) at=$&tsae
+    meas tran vblb find v(xmacro.xcol{$column}.blb) at=$&tsae
+    if vbl > 100 or vblb > 100
+      echo "error: bit lines of column $column not measured at SAE"
+      quit 1
+    end
+    if abs(vbl - vblb) < smallest
+      let smallest = abs(vbl - vblb)
+    end
+  end
+  let smallest_mV = 1e3*smallest
+  echo "access: read after $edge splits the bit lines by at least $&smallest_mV mV at SAE"
+  if smallest < split
+    let split = smallest
+  end
+end
+let bl_split_mV = 1e3*split
+
 echo "t_access_ns = $&t_access_ns"
 echo "wl_margin_ns = $&wl_margin_ns"
+echo "bl_split_mV = $&bl_split_mV"
 .endc
 .end

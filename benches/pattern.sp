@@ -16,6 +16,7 @@ vlogic logic 0 {vdd}
 vvss vss 0 0
 
 .control
+save xmacro.xcol0.xcell0_q
 save clk cs we pd a0 a1 a2 a3 done err0 err1 err2 err3 err4 err5 err6 err7
 save xmacro.sae xmacro.wl0 xmacro.wl1 xmacro.wl2 xmacro.wl3 xmacro.wl4
 save xmacro.wl5 xmacro.wl6 xmacro.wl7 xmacro.wl8 xmacro.wl9 xmacro.wl10
@@ -33,6 +34,14 @@ save xmacro.xcol14.bl xmacro.xcol14.blb xmacro.xcol15.bl xmacro.xcol15.blb
 set xtrtol=7
 tran 200p 770n
 write pattern.raw
+
+* check that the stored words reached the extracted cells
+let ic_q = -1
+meas tran ic_q find v(xmacro.xcol0.xcell0_q) at=0
+if abs(ic_q - vdd_cs) > 0.1
+  echo "error: the initial state did not reach xmacro.xcol0.xcell0_q"
+  quit 1
+end
 rusage time
 .endc
 .end

@@ -17,11 +17,20 @@ vlogic logic 0 {vdd}
 vvss vss 0 0
 
 .control
+save xmacro.xcol0.xcell1_q
 save clk cs done vvdd#branch
 * keep the default truncation tolerance, which the host's XSPICE devices
 * would otherwise lower to 1 for the whole circuit
 set xtrtol=7
 tran 200p 280n
+
+* check that the stored words reached the extracted cells
+let ic_q = -1
+meas tran ic_q find v(xmacro.xcol0.xcell1_q) at=0
+if abs(ic_q - vdd_cs) > 0.1
+  echo "error: the initial state did not reach xmacro.xcol0.xcell1_q"
+  quit 1
+end
 
 * whole cycles from the first access on
 let half = 0.5*vdd_cs

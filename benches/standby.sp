@@ -1,11 +1,20 @@
 Horam standby current
-* The macro sits in power-down with the checkerboard stored, CLK and CS low.
-* VDDP starts collapsed at 0 V, the state after a long sleep. Only the
-* macro's VDD is measured, and the kit buffers have their own supply.
+* The macro sits in power-down with the checkerboard stored, its pins at the
+* levels that the controller leaves there: PD high, CLK, CS, WE, A and D low.
+* VDDP starts collapsed at 0 V, the state after a long sleep. Standby current
+* is what enters the macro through VDD and through every input pin. The kit
+* buffers have their own supply. After the standby window the clock runs for
+* 20 cycles at 100 MHz, and the charge into the CLK pin on its rising edges
+* gives the cost of a clock left running in power-down.
 
 .include $ROOT/cells/horam_decoder.spice
 .include $ROOT/cells/horam.spice
 .include sg13g2_stdcell.spice
+.csparam vdd_cs={vdd}
+
+* clock start, 50 ns after the standby window
+.param clock_start=10.05u
+.csparam clock_start={clock_start}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -17,12 +26,26 @@ vhigh highsrc 0 {vdd}
 rhigh highsrc high 1k
 vlow lowsrc 0 0
 rlow lowsrc low 1k
-xbpd pd high logic vss sg13g2_buf_4
-xbclk clk low logic vss sg13g2_buf_8
-xbcs cs low logic vss sg13g2_buf_2
-xbwe we low logic vss sg13g2_buf_2
-xba a low logic vss sg13g2_buf_2
-xbd d low logic vss sg13g2_buf_2
+xbpd pd_drive high logic vss sg13g2_buf_4
+xbcs cs_drive low logic vss sg13g2_buf_2
+xbwe we_drive low logic vss sg13g2_buf_2
+xba a_drive low logic vss sg13g2_buf_2
+xbd d_drive low logic vss sg13g2_buf_2
+
+* bench clock through its source impedance and a kit driver, low until
+* clock_start
+vclk clksrc 0 pulse(0 {vdd} {clock_start} 100p 100p 4.9n 10n)
+rclk clksrc clkin 50
+xbclk clk_drive clkin logic vss sg13g2_buf_8
+
+* pin ammeters
+* A0 to A3 share one buffer and one ammeter, and so do D0 to D15
+vipd pd_drive pd 0
+viclk clk_drive clk 0
+vics cs_drive cs 0
+viwe we_drive we 0
+via a_drive a 0
+vid d_drive d 0
 
 * macro
 xmacro vdd vss pd clk cs we a a a a d d d d d d d d d d d d d d d d
@@ -33,25 +56,94 @@ xmacro vdd vss pd clk cs we a a a a d d d d d d d d d d d d d d d d
 .include $ROOT/benches/include/checkerboard.ic
 
 .control
-save vvdd#branch xmacro.vddp
-tran 2n 10u
+save xmacro.xcol0.xcell1_q
+save vvdd#branch vipd#branch viclk#branch vics#branch viwe#branch via#branch vid#branch
+save xmacro.vddp
+let tstop = clock_start + 205e-9
+tran 2n $&tstop
+
+* check that the stored words reached the extracted cells
+let ic_q = -1
+meas tran ic_q find v(xmacro.xcol0.xcell1_q) at=0
+if abs(ic_q - vdd_cs) > 0.1
+  echo "error: the initial state did not reach xmacro.xcol0.xcell1_q"
+  quit 1
+end
+
+* current into the macro: VDD and every input pin
+let i_vdd = -vvdd#branch
+let i_pins = vipd#branch + viclk#branch + vics#branch + viwe#branch + via#branch + vid#branch
+let i_total = i_vdd + i_pins
 
 * settle: the last two microseconds must agree within 1%
 let early = 0
 let late = 0
-meas tran early avg vvdd#branch from=8u to=9u
-meas tran late avg vvdd#branch from=9u to=10u
-if early = 0 or late = 0
-  echo "error: supply current not measured"
+let vdd_part = 0
+let pin_part = 0
+meas tran early avg i_total from=8u to=9u
+meas tran late avg i_total from=9u to=10u
+meas tran vdd_part avg i_vdd from=9u to=10u
+meas tran pin_part avg i_pins from=9u to=10u
+if early = 0 or late = 0 or vdd_part = 0 or pin_part = 0
+  echo "error: standby current not measured"
   quit 1
 end
-let i_standby_nA = -late*1e9
+
+* each pin on its own, for the log
+foreach pin vipd viclk vics viwe via vid
+  let part = 1
+  meas tran part avg i($pin) from=9u to=10u
+  if part = 1
+    echo "error: current of $pin not measured"
+    quit 1
+  end
+  let part_nA = part*1e9
+  echo "standby: $pin carries $&part_nA nA into the macro"
+end
+let vddp_end = -1
+meas tran vddp_end avg v(xmacro.vddp) from=9u to=10u
+if vddp_end = -1
+  echo "error: VDDP not measured"
+  quit 1
+end
+let vddp_mV = vddp_end*1e3
+echo "standby: VDDP settles at $&vddp_mV mV"
+
+let i_standby_nA = late*1e9
+let i_vdd_nA = vdd_part*1e9
+let i_pins_nA = pin_part*1e9
 let drift_pct = 100*abs(late - early)/abs(late)
 echo "i_standby_nA = $&i_standby_nA"
+echo "i_vdd_nA = $&i_vdd_nA"
+echo "i_pins_nA = $&i_pins_nA"
 echo "settle_drift_pct = $&drift_pct"
 if drift_pct > 1
   echo "error: standby current not settled"
   quit 1
 end
+
+* clock cost: the charge into CLK from each rising edge of the source to its
+* falling edge, averaged over 20 edges, at 100 MHz
+let charge = 0
+let edges = 0
+let edge = 0
+while edge < 20
+  let from = clock_start + edge*10e-9
+  let to = from + 5e-9
+  let q = -1
+  meas tran q integ viclk#branch from=$&from to=$&to
+  if q <= 0
+    echo "error: no charge into CLK on rising edge $&edge"
+    quit 1
+  end
+  let charge = charge + q
+  let edges = edges + 1
+  let edge = edge + 1
+end
+let charge_fC = 1e15*charge/edges
+echo "standby: $&edges rising edges, $&charge_fC fC each into CLK"
+let clk_cost_uA = 1e6*1e8*charge/edges
+echo "clk_cost_uA = $&clk_cost_uA"
+rusage time
 .endc
 .end

@@ -10,10 +10,12 @@ xdecoder A0 A1 A2 A3 WLEN PD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 + WL11 WL12 WL13 WL14 WL15 VDDP VSS horam_decoder
 
 * control wires
-* PRE_N, SAE and WPULSE run across all 16 columns, about 75 um each
-cpre PRE_N VSS 12f
-csae SAE VSS 12f
-cwp WPULSE VSS 12f
+* The drawn columns carry PRE_N, SAE, WPULSE and PD across all 16 columns,
+* and their extraction gives that wire. What remains estimated is the stub
+* from the timing block to column 0, about 15 um of Metal3 each.
+cpre PRE_N VSS 2.5f
+csae SAE VSS 2.5f
+cwp WPULSE VSS 2.5f
 
 * columns
 xcol0 D0 Q0 PRE_N SAE WPULSE PD WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10

@@ -135,6 +135,137 @@ Findings
        ``bit_errors``.
      - pattern bench, ``wordline_errors``; ``tests/test_pattern.py`` has the
        aliased case.
+   * - C4
+     - The controller left A = 15, D = 0x5555 and WE = 1 on the pins
+       through power-down, while the standby bench held every pin low. A pin
+       left high over the collapsed VDDP drives thin-oxide gates whose
+       channels sit at 0 V, and PD drives the 16 thin-oxide word-line
+       clamps. None of that current enters through VDD, so the standby
+       figure left it out.
+     - Serious
+     - The controller holds ``mem_we``, ``mem_a`` and ``mem_d`` low while
+       ``mem_pd`` is high. They change at the falling edge, like the
+       data-path reset, and are never gated from ``mem_pd``. The standby
+       bench drives the pins at these levels and counts the current through
+       VDD and through every input pin.
+     - ``tests/test_ctrl_sequences.py`` (pins low whenever PD has been high
+       since the previous falling edge, never moving while CLK is high; a
+       controller patched to keep the pins or to gate them from PD must
+       fail); standby bench, ``i_standby_nA`` with ``i_vdd_nA`` and
+       ``i_pins_nA``; pattern bench.
+   * - C5
+     - CLK may keep running in power-down. A running clock in the 10 us
+       standby transient would time the bench out, and the mean CLK-pin
+       current is near zero by construction, while the real cost is the
+       charge that the clock driver delivers.
+     - Minor
+     - The standby row is taken with CLK low. After its window the same run
+       clocks CLK for 20 cycles at 100 MHz and prints the charge into the
+       pin on the rising edges, averaged, times 100 MHz.
+     - standby bench, ``clk_cost_uA``.
+   * - C6
+     - A trial deck of the sense amplifier named a path of the build
+       machine in its run line, and no configuration ran it.
+     - Minor
+     - The deck is now ``benches/sense_delay.sp``, a bench of
+       ``signoff/horam.toml`` that runs at every corner, with no machine
+       path.
+     - sense_delay bench (``sense_rise_ns``, ``sense_fall_ns``,
+       ``q_droop_mV``, ``q_bump_mV``).
+   * - C7a
+     - The layout plan drew the sense amplifier's decision pair as A B B A
+       in one strip. Both strip ends are then the drain of A, so an end
+       dummy cannot be shorted, and sl carries twice the diffusion of slb.
+       Added by hand to the schematic amplifier, that imbalance moved the
+       decision point by 63 to 73 mV.
+     - Serious
+     - Each pair is drawn as two strips, A B over B A, with the tail in the
+       middle and the latch nodes at the ends, so sl and slb carry equal
+       diffusion. The end dummies are poly on field oxide tied to VSS or
+       VDDP (see ``doc/failures.rst``).
+     - lvs of ``signoff/horam_column.toml`` (160 devices match); extracted
+       wiring of sl and slb, 8.74 and 8.66 fF; the bit-line split of the
+       access and pattern benches on the extracted column. No bench
+       simulates the offset of the extracted amplifier alone; the
+       sense_offset row runs on the schematic amplifier.
+   * - C7b
+     - The access bench set its stored words by ``.ic`` on
+       ``xmacro.xcol0.xcell5.q``, which the flat extracted column names
+       ``xcell5_q``. ngspice ignores such a line with a warning, so the
+       cells start from the operating point.
+     - Serious
+     - The ``.ic`` files and the access deck write the extracted names, and
+       every macro bench reads one stored bit back at time 0 and fails if
+       it is not there.
+     - every macro bench, ``ic_q``; the first extracted access run, which
+       failed before the fix (``doc/failures.rst``).
+   * - C7c
+     - One row driver does not fit the 1.75 um row as planned: the two
+       1.25 um pMOS fingers need 0.73 um between rows, and 0.5 um is left.
+     - Minor
+     - The decoder is not drawn. The plan now folds the driver pMOS into
+       four fingers of 0.625 um and the nMOS into two of 0.5 um, or places
+       two rows' drivers side by side, as an estimate.
+     - None in sign-off, because the decoder stays schematic
+       (``doc/layout.rst``).
+   * - C7d
+     - Mirrored pairs give BL nine drain contacts, two of them unshared,
+       and BLB eight, so the plan's claim of equal bit lines was wrong by
+       about 0.11 fF of junction.
+     - Minor
+     - No change to the geometry. The layout description says so.
+     - extracted wiring, BL 8.07 fF and BLB 7.99 fF; access bench on the
+       extracted column.
+   * - C7e
+     - The write driver's data-inverter pMOS had no place in the periphery
+       plan.
+     - Minor
+     - It sits at the right end of the first periphery row, with D and its
+       complement on their own Metal2 tracks.
+     - lvs of ``signoff/horam_column.toml``.
+   * - C8
+     - At wake the header charges VDDP, its decap and 32 bit lines from
+       0 V within about a nanosecond, a current spike on the always-on VDD
+       that also holds the array.
+     - Minor
+     - The wake bench feeds VDD through 10 ohm of always-on grid and prints
+       the peak VDD current, the charge of the wake cycle and the lowest VDD
+       at the macro pin. The spike stays small, so the header stays a
+       single switch. A project row holds the peak at 6 mA (60 mV across
+       the grid).
+     - wake bench, ``vdd_peak_mA`` (row ``wake_inrush``),
+       ``vdd_ramp_charge_pC``, ``vdd_min_mV``, every corner;
+       ``tests/test_wake.py``.
+   * - C9
+     - The column's configuration of kind analog listed the column alone,
+       whose schematic instantiates four children that nothing included,
+       and the access deck included only the decoder and the top.
+     - Serious
+     - ``signoff/horam_column.toml`` lists the four children with
+       ``layout = ""``. The access deck includes the timing, header,
+       predecoder, row, decoder and top. ``signoff/horam.toml`` lists the
+       column with its layout and ``parasitics = "c"``.
+     - ``signoff extract signoff/horam_column.toml horam_column``; lvs;
+       the first extracted access run (see C7b).
+   * - C10
+     - A planted layout fault patches the layout script, but faults run in
+       a copy of the build, so without a build step the clean GDS would be
+       judged. A thick-oxide marker that misses a device wholly makes a
+       legal thin device.
+     - Serious
+     - The fault ``column_pullup_thin_oxide`` leaves out the thick-oxide
+       stripe over the pull-ups, rebuilds with ``make -B layout`` (the
+       script writes by relative path) and names lvs, the check that
+       catches it. On a copy, drc passed and lvs found 0 of the 32
+       sg13_hv_pmos.
+     - faults check of ``signoff/horam_column.toml``.
+   * - C11
+     - CI took 35 min 46 s and one pattern run is its floor.
+     - Serious
+     - See the results below. The pattern's time-out is twice the
+       extracted run, the column's configuration runs beside the macro's
+       on two cores, and no check was dropped.
+     - ``.ci/run`` prints its wall time; the README's CPU table.
 
 Results of the covering runs
 ----------------------------

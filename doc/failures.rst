@@ -78,3 +78,62 @@ thin-oxide line slows down hot. The word line now ends at the ninth stage,
 one stage after SAE, and the last two stages are gone. The same run then
 gave 1.67 ns at 0 C and 1.22 ns at 85 C, with read access unchanged
 (3.33 ns and 3.69 ns).
+
+Loop variables took the node name with them
+-------------------------------------------
+
+The first standby run with pin ammeters (``signoff sim signoff/horam.toml
+standby --corner fast --at temp=85``) printed its figures, but signoff voided
+the run. The loop that reports each pin wrote ``$pin#branch``, and ngspice
+read ``pin#branch`` as the variable's name, so every measure in the loop
+failed. The first access run with the bit-line split (``signoff sim
+signoff/horam.toml access --corner typical``) failed the same way on
+``v(xmacro.xcol$column.bl)``. A variable name in the control language runs
+on through ``.`` and ``#``. The loops now write ``i($pin)`` and
+``{$column}``.
+
+Icarus evaluates a forced expression once
+-----------------------------------------
+
+A controller fault planted in the testbench as a ``force`` of ``mem_d`` to
+an expression of ``mem_pd`` compiled with "procedural continuous assignments
+are not yet fully supported" and kept its first value, so the fault did not
+act as written. The planted controller faults are now patches that the test
+applies to a copy of ``rtl/horam_ctrl.sv`` (``tests/cases/ctrl_pins_*.patch``).
+
+Rails of the two cell halves met only through the wells
+-------------------------------------------------------
+
+The first prototype of the point-symmetric bitcell was DRC-clean but failed
+LVS: the VSS and VDD tracks of the left and right halves were joined only
+through the substrate and the N-well, which Magic does not take as a
+connection (``signoff run --only drc,lvs`` on a scratch configuration of one
+cell). The tie rows at both ends of the array now join both halves on Metal3
+straps.
+
+Sense-amplifier dummies seen as devices
+---------------------------------------
+
+The first column layout gave the decision pairs end dummies with the gate on
+VSS (VDDP for the pMOS pair) and both diffusions on the latch node. LVS
+reported two extra nMOS and two extra pMOS, because signoff drops a dummy only
+when its gate, source and drain are on one net (``signoff run
+signoff/horam_column.toml --only drc,lvs`` on a copy of the working tree).
+With the gate tied to the latch node instead, LVS matched, but Magic gave each
+pMOS dummy the latch node's whole metal as source junction (6.1 pF on sl and
+5.4 pF on slb in the extracted netlist), which would have loaded the latch
+nodes wrongly and unequally. The dummies are now poly on field oxide,
+0.07 um beyond each strip end, tied to VSS or VDDP.
+
+Stored words missed the extracted column
+----------------------------------------
+
+The first access run on the extracted column (``signoff sim
+signoff/horam_column.toml access --corner slow --at temp=0``) stopped with
+"Q1 did not rise in the read of word 6", and its log had 64 warnings "IC on
+non-existent node". The extracted column is flat, so the net ``q`` of
+``xcell5`` is ``xcell5_q`` and no longer ``xcell5.q``, and the cells started
+from the operating point. ``benches/include/initial_state.py`` and the access
+deck now write the extracted names, and every macro bench reads back one
+stored bit at time 0 (``ic_q``) and fails if it is not there. A run on the
+schematic column (``--schematic``) now fails on that check, as it should.

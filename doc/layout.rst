@@ -13,10 +13,8 @@ mirroring. You build it with ``make layout``, which runs
 ``$PYTHON_EXE layout/horam_column.py build/gds/horam_column.gds`` and prints the
 column's size.
 
-Figures marked *drawn* come from the column as drawn, in a copy of the working
-tree whose ``cells/horam_column.spice`` has its estimated wire loads removed
-(LVS refuses ideal elements):
-``signoff run signoff/horam_column.toml --only drc,lvs,pex -j 2`` and
+Figures marked *drawn* come from the column as drawn, on the working tree of
+2026-12-25: ``signoff run signoff/horam_column.toml --only drc,lvs,pex -j 2`` and
 ``signoff extract signoff/horam_column.toml horam_column``, which writes the
 extracted netlist ``build/extracted/horam_column.spice``. Figures marked
 *prototype* come from the first bitcell, pair, 2 by 2 block and 16-row slice
@@ -41,6 +39,19 @@ cell. Figures marked *estimate* belong to blocks that are not drawn yet.
    * - ``layout/rules.py``
      - tie distance 14.41 um (LU.b, at most 20 um), Metal1 wide space
        0.830 um (M1.e, at least 0.22 um), all figures met
+
+The kit's DRC deck judges the layout in sign-off. Two of the kit's rules are
+also measured by the project's own script, ``layout/rules.py`` (``make
+rules``, run by CI on the built column): the largest distance from any part
+of an N+ area outside an N-well to a substrate tie with a contact (LU.b), and
+the smallest space beside a wide line over a parallel run on Metal1 to Metal5
+and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR). It prints each figure with its
+rule and exits non-zero on a violation or on a layout that it cannot measure.
+On small test layouts (``tests/test_rules.py``) the kit's deck flags M2.e for
+a narrow neighbour at 0.23 um, as the script does, but it does not flag two
+wide Metal2 lines 0.23 um apart, nor a notch of one polygon beside its wide
+part. The script flags both. The column has no Metal2 or Metal3 line wider
+than 0.39 um, so those rules have no figure on it.
 
 Bitcell
 ~~~~~~~
@@ -306,9 +317,17 @@ two instances, both decks, flat mode, one thread).
      - *drawn*, same run
 
 The word line is 75% above the schematic's estimate, so its 16 columns carry
-about 28 fF of wire instead of 16 fF. With the 32 access gates this uses up
-the 60 fF budget of the word-line driver, and the access bench on the
-extracted column is the check that the driver is still fast enough.
+about 28 fF of wire instead of 16 fF. With the 32 access gates (about 21 fF at
+ss, 1.08 V) and the driver's drains (about 2.6 fF) that is about 52 fF, inside
+the 60 fF budget of the word-line driver (*estimate*, one-device operating
+points). The access bench on the extracted column is the check that the
+driver is fast enough (see the README).
+
+The column's schematic carries no wire load of its own any more, because LVS
+refuses ideal elements and extraction now gives the wiring. The macro's top
+(``cells/horam.spice``) keeps an estimate only for the stubs of PRE_N, SAE and
+WPULSE from the timing block to column 0, and the decoder keeps its
+predecode-wire estimates, since neither is drawn.
 
 The extracted netlist keeps the schematic's net names, with an instance's net
 written as instance_net. The storage nodes of cell 5 are ``xcell5_q`` and

@@ -11,7 +11,9 @@ from horam.pattern import (MACRO_PINS, HOST_PINS, WORD_LINES, WORDS, JudgeError,
 
 BITS = 16
 Q_PINS = [f"q{bit}" for bit in range(BITS)]
-VECTORS = MACRO_PINS + WORD_LINES + Q_PINS + HOST_PINS
+SUPPLY_CURRENT = "i(vvdd)"
+SUPPLY_PIN = "vdd"
+VECTORS = MACRO_PINS + WORD_LINES + Q_PINS + HOST_PINS + [SUPPLY_CURRENT, SUPPLY_PIN]
 
 
 def checkerboard(word, bit):
@@ -26,6 +28,23 @@ def reach_times(time, vectors, cycle, vdd):
         low, high = bands[checkerboard(cycle.address, bit)]
         reached.append(settle_time(time, vectors[pin], low, high, cycle.start, cycle.stop))
     return reached
+
+
+def inrush(time, vectors, start, stop):
+    """Peak current, charge and lowest pin voltage of the macro's VDD over [start, stop].
+
+    The supply source's branch current is negative while it feeds the macro.
+    """
+    if stop <= start:
+        raise JudgeError(f"the in-rush window from {start * 1e9:.2f} ns to {stop * 1e9:.2f} ns is empty")
+    times, current = window(time, -vectors[SUPPLY_CURRENT], start, stop)
+    charge = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(times)))
+    peak = float(np.max(current))
+    if peak <= 0 or charge <= 0:
+        raise JudgeError(f"no in-rush from VDD between {start * 1e9:.2f} and {stop * 1e9:.2f} ns "
+                         f"(peak {peak * 1e3:.3f} mA, charge {charge * 1e12:.3f} pC)")
+    lowest = float(np.min(window(time, vectors[SUPPLY_PIN], start, stop)[1]))
+    return peak, charge, lowest
 
 
 def judge(path, vdd):
@@ -57,12 +76,18 @@ def judge(path, vdd):
     wordline_count = wordline_errors(time, vectors, found, vdd)
     peak = max(np.max(window(time, vectors[name], released, first.start)[1]) for name in WORD_LINES)
 
+    # measure the in-rush over the wake cycle, in which CS is low
+    current_peak, charge, lowest = inrush(time, vectors, released, first.start)
+
     # time the first word
     reached = reach_times(time, vectors, first, vdd)
     host = host_errors(vectors, vdd)
     print(f"host_errors = {host}")
     print(f"wordline_errors = {wordline_count}")
     print(f"wl_peak_mV = {peak * 1e3:.1f}")
+    print(f"vdd_peak_mA = {current_peak * 1e3:.3f}")
+    print(f"vdd_ramp_charge_pC = {charge * 1e12:.3f}")
+    print(f"vdd_min_mV = {lowest * 1e3:.1f}")
     print(f"reads = {len(accesses)}")
 
     # give t_wake only for a clean run

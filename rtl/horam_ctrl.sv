@@ -94,9 +94,12 @@ module horam_ctrl (
   end
 
   // Reset the data path on a falling edge only, so that no address or
-  // data pin moves while clk is high.
+  // data pin moves while clk is high. In power-down the pins go low at the
+  // first falling edge, so no high pin drives a thin-oxide gate over the
+  // collapsed VDDP. mem_pd is sampled here and never gated into the pins,
+  // because it changes at the rising edge.
   always_ff @(negedge clk) begin
-    if (!rst_n) begin
+    if (!rst_n || mem_pd) begin
       mem_we <= 1'b0;
       mem_a  <= 4'd0;
       mem_d  <= 16'd0;

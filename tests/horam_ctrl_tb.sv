@@ -31,6 +31,8 @@ module horam_ctrl_tb;
   realtime     pd_fall = -1.0;
   realtime     last_read = -100.0;
   bit          first_after_wake = 1'b0;
+  bit          pd_settled = 1'b0;
+  int          pd_checks = 0;
 
   horam_host #(.MODE(MODE)) host (.pins_in, .pins_out);
 
@@ -109,6 +111,30 @@ module horam_ctrl_tb;
       fail("CS moved while clk is high");
   end
 
+  // Check the pins in power-down
+  // pd_settled covers every moment at which PD has been high since the
+  // previous falling edge: it is set just after such an edge, once the
+  // controller's falling-edge outputs have settled, and cleared as PD falls.
+  always @(negedge clk) begin
+    if (pd === 1'b1) begin
+      #0.1;
+      if (pd === 1'b1) begin
+        pd_settled = 1'b1;
+        pd_checks++;
+      end
+    end
+  end
+
+  always @(pd) begin
+    if (pd !== 1'b1)
+      pd_settled = 1'b0;
+  end
+
+  always @(pd_settled or mem_we or a or d) begin
+    if (pd_settled && {mem_we, a, d} !== 21'd0)
+      fail($sformatf("data path pin not low in power-down (WE %b, A %h, D %h)", mem_we, a, d));
+  end
+
   always @(pd) begin
     if (rst_n === 1'b1 && $realtime != last_rise)
       fail("PD moved away from a rising edge");
@@ -149,6 +175,8 @@ module horam_ctrl_tb;
       fail("no access reached the macro");
     if (MODE == 0 && pd_rises != 1)
       fail($sformatf("expected one power-down in the pattern, saw %0d", pd_rises));
+    if (pd_checks == 0)
+      fail("no falling edge in power-down, so the pin levels were never checked");
 
     // Ask for power-down with a read in flight
     // The host counts the extra read as unexpected, so its error count is
@@ -190,8 +218,9 @@ module horam_ctrl_tb;
     if (mem_we !== 1'b0 || a !== 4'd0 || d !== 16'd0)
       fail("data path not reset at the falling edge");
 
-    $display("%s: mode %0d flip %0d, %0d accesses, %0d host bit errors, %0d failures",
-             failures == 0 ? "PASS" : "FAIL", MODE, FLIP, accesses, host_errors, failures);
+    $display("%s: mode %0d flip %0d, %0d accesses, %0d power-down edges, %0d host bit errors, %0d failures",
+             failures == 0 ? "PASS" : "FAIL", MODE, FLIP, accesses, pd_checks,
+             host_errors, failures);
     $finish;
   end
 

@@ -13,15 +13,26 @@ SOURCES = [
     ROOT / "tests" / "horam_ctrl_tb.sv",
 ]
 MODES = {"pattern": 0, "wake": 1, "power": 2}
+CASES = ROOT / "tests" / "cases"
 
 
-def run_bench(tmp_path, mode, flip):
+def patched_controller(tmp_path, patch):
+    """Copy the controller and apply a deliberate test bug to the copy."""
+    copy = tmp_path / "patched"
+    (copy / "rtl").mkdir(parents=True)
+    (copy / "rtl" / "horam_ctrl.sv").write_text(SOURCES[0].read_text())
+    subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(CASES / patch)], check=True)
+    print(f"planted {patch} in a copy of the controller")
+    return copy / "rtl" / "horam_ctrl.sv"
+
+
+def run_bench(tmp_path, mode, flip, controller=SOURCES[0]):
     """Compile and run the testbench, return its verdict line and errors."""
     image = tmp_path / f"tb_{mode}_{flip}.vvp"
     subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-s", "horam_ctrl_tb",
          f"-Phoram_ctrl_tb.MODE={MODES[mode]}", f"-Phoram_ctrl_tb.FLIP={flip}",
-         "-o", str(image)] + [str(s) for s in SOURCES],
+         "-o", str(image), str(controller)] + [str(s) for s in SOURCES[1:]],
         check=True)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True,
                          text=True, timeout=120, check=True)
@@ -31,17 +42,35 @@ def run_bench(tmp_path, mode, flip):
     assert len(verdicts) == 1, "testbench printed no verdict"
     found = re.search(r"(\d+) host bit errors", verdicts[0])
     assert found, "verdict has no error count"
-    return verdicts[0], int(found.group(1))
+    return verdicts[0], int(found.group(1)), run.stdout
 
 
 @pytest.mark.parametrize("mode", sorted(MODES))
 def test_host_mode_passes(tmp_path, mode):
-    verdict, errors = run_bench(tmp_path, mode, 0)
+    verdict, errors, _ = run_bench(tmp_path, mode, 0)
     assert verdict.startswith("PASS"), verdict
     assert errors == 0
 
 
 def test_corrupted_bit_is_counted(tmp_path):
-    verdict, errors = run_bench(tmp_path, "pattern", 1)
+    verdict, errors, _ = run_bench(tmp_path, "pattern", 1)
     assert verdict.startswith("PASS"), verdict
     assert errors == 2
+
+
+def test_pins_held_in_power_down_fail(tmp_path):
+    # WE, A and D keep the last write through power-down, as before the fix
+    controller = patched_controller(tmp_path, "ctrl_pins_held.patch")
+    verdict, _, output = run_bench(tmp_path, "pattern", 0, controller)
+    assert verdict.startswith("FAIL"), verdict
+    assert "data path pin not low in power-down (WE 1, A f, D 5555)" in output
+    assert "moved while clk is high" not in output
+
+
+def test_pins_gated_by_power_down_fail(tmp_path):
+    # WE, A and D cleared by mem_pd through gates move at the rising edge
+    controller = patched_controller(tmp_path, "ctrl_pins_gated.patch")
+    verdict, _, output = run_bench(tmp_path, "pattern", 0, controller)
+    assert verdict.startswith("FAIL"), verdict
+    assert "data path pin moved while clk is high" in output
+    assert "not low in power-down" not in output

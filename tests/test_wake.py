@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from horam import wake
@@ -12,6 +13,12 @@ from test_pattern import (NS, PERIOD, ROOT, VDD, WORDS, access, idle, run_judge,
 
 HELD = 9
 RELEASE = 3 * PERIOD + 0.45 * NS
+FIRST_READ = 4 * PERIOD
+GRID = 10.0
+MA = 1e-3
+
+# one triangular in-rush pulse in the wake cycle: start, peak, width
+RAMP = [(RELEASE + 1 * NS, 8 * MA, 2 * NS)]
 
 
 def wake_cycles(order=range(WORDS)):
@@ -22,9 +29,33 @@ def wake_cycles(order=range(WORDS)):
     return cycles + [idle(), idle()]
 
 
-def judge_cycles(tmp_path, capsys, cycles, **options):
+def with_supply(time, vectors, pulses):
+    """Add the supply's branch current and the VDD pin behind GRID ohms for triangular current pulses."""
+    corners = [time] + [[start, start + width / 2, start + width] for start, _, width in pulses]
+    grid = np.unique(np.concatenate(corners))
+    vectors = {name: np.interp(grid, time, values) for name, values in vectors.items()}
+    drawn = np.zeros_like(grid)
+    for start, peak, width in pulses:
+        drawn += np.interp(grid, [start, start + width / 2, start + width], [0, peak, 0], left=0, right=0)
+    vectors["i(vvdd)"] = -drawn
+    vectors["vdd"] = VDD - GRID * drawn
+    return grid, vectors
+
+
+def write_wake_raw(path, time, vectors):
+    """Write the run with the supply current as a current vector, as ngspice does."""
+    write_ascii_raw(path, time, vectors)
+    text = path.read_text().replace("\tv(i(vvdd))\tvoltage", "\ti(vvdd)\tcurrent")
+    path.write_text(text)
+    return path
+
+
+def judge_cycles(tmp_path, capsys, cycles, supply=RAMP, missing=(), **options):
     options.setdefault("held", HELD)
-    path = write_ascii_raw(tmp_path / "wake.raw", *synthesize(cycles, **options))
+    time, vectors = with_supply(*synthesize(cycles, **options), supply)
+    for name in missing:
+        del vectors[name]
+    path = write_wake_raw(tmp_path / "wake.raw", time, vectors)
     return run_judge(wake, capsys, path)
 
 
@@ -32,7 +63,8 @@ def test_good_wake(tmp_path, capsys):
     # Q15 of word 0 starts at 40 ns + 4.0 ns and is within 10% of VDD at 44.45 ns
     code, figures, _ = judge_cycles(tmp_path, capsys, wake_cycles())
     assert code == 0
-    assert list(figures) == ["host_errors", "wordline_errors", "wl_peak_mV", "reads", "t_wake_ns"]
+    assert list(figures) == ["host_errors", "wordline_errors", "wl_peak_mV", "vdd_peak_mA",
+                             "vdd_ramp_charge_pC", "vdd_min_mV", "reads", "t_wake_ns"]
     assert figures["host_errors"] == 0
     assert figures["wordline_errors"] == 0
     assert figures["wl_peak_mV"] == pytest.approx(50.0, abs=0.05)
@@ -64,6 +96,51 @@ def test_highest_word_line_peak(tmp_path, capsys, glitches):
     code, figures, _ = judge_cycles(tmp_path, capsys, cycles)
     assert code == 0
     assert figures["wl_peak_mV"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_inrush_figures(tmp_path, capsys):
+    # 8 mA for 2 ns is 8 pC, and 8 mA through 10 ohm pulls the pin to 1120 mV
+    code, figures, _ = judge_cycles(tmp_path, capsys, wake_cycles())
+    assert code == 0
+    assert figures["vdd_peak_mA"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["vdd_ramp_charge_pC"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["vdd_min_mV"] == pytest.approx(1120.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(5 * MA, 9 * MA), (9 * MA, 5 * MA)])
+def test_largest_inrush_pulse_in_either_order(tmp_path, capsys, first, second):
+    supply = [(RELEASE + 1 * NS, first, 2 * NS), (RELEASE + 4 * NS, second, 2 * NS)]
+    code, figures, _ = judge_cycles(tmp_path, capsys, wake_cycles(), supply=supply)
+    assert code == 0
+    assert figures["vdd_peak_mA"] == pytest.approx(9.0, abs=1e-3)
+    assert figures["vdd_ramp_charge_pC"] == pytest.approx(14.0, abs=1e-3)
+    assert figures["vdd_min_mV"] == pytest.approx(1110.0, abs=0.05)
+
+
+def test_inrush_only_in_the_wake_cycle(tmp_path, capsys):
+    # a larger pulse before PD falls and one in the first read both stay out
+    supply = RAMP + [(RELEASE - 3 * NS, 20 * MA, 2 * NS), (FIRST_READ + 1 * NS, 30 * MA, 2 * NS)]
+    code, figures, _ = judge_cycles(tmp_path, capsys, wake_cycles(), supply=supply)
+    assert code == 0
+    assert figures["vdd_peak_mA"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["vdd_ramp_charge_pC"] == pytest.approx(8.0, abs=1e-3)
+    assert figures["vdd_min_mV"] == pytest.approx(1120.0, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["i(vvdd)", "vdd"])
+def test_missing_supply_vector_fails(tmp_path, capsys, name):
+    code, figures, errors = judge_cycles(tmp_path, capsys, wake_cycles(), missing=[name])
+    assert code == 1
+    assert figures == {}
+    assert f"no vector {name}" in errors
+
+
+def test_supply_current_of_wrong_sign_fails(tmp_path, capsys):
+    supply = [(start, -peak, width) for start, peak, width in RAMP]
+    code, figures, errors = judge_cycles(tmp_path, capsys, wake_cycles(), supply=supply)
+    assert code == 1
+    assert figures == {}
+    assert "no in-rush from VDD" in errors
 
 
 def test_wrong_bit_in_later_word_gives_no_wake_time(tmp_path, capsys):
@@ -129,7 +206,7 @@ def test_done_never_rises_fails(tmp_path, capsys):
 
 
 def test_signoff_environment(tmp_path):
-    write_ascii_raw(tmp_path / "wake.raw", *synthesize(wake_cycles(), held=HELD))
+    write_wake_raw(tmp_path / "wake.raw", *with_supply(*synthesize(wake_cycles(), held=HELD), RAMP))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     run = subprocess.run([sys.executable, "-m", "horam.wake"], cwd=ROOT, env=environment,
                          capture_output=True, text=True, timeout=120)
