@@ -58,19 +58,18 @@ def test_corrupted_bit_is_counted(tmp_path):
     assert errors == 2
 
 
-def test_pins_held_in_power_down_fail(tmp_path):
-    # WE, A and D keep the last write through power-down, as before the fix
-    controller = patched_controller(tmp_path, "ctrl_pins_held.patch")
+# Each controller patch is a deliberate test bug: WE, A and D keep the last
+# write through power-down as before the fix, or are cleared by mem_pd through
+# gates and so move at the rising edge.
+@pytest.mark.parametrize("patch, found, absent", [
+    ("ctrl_pins_held.patch", "data path pin not low in power-down (WE 1, A f, D 5555)",
+     "moved while clk is high"),
+    ("ctrl_pins_gated.patch", "data path pin moved while clk is high",
+     "not low in power-down"),
+])
+def test_pin_faults_in_power_down_fail(tmp_path, patch, found, absent):
+    controller = patched_controller(tmp_path, patch)
     verdict, _, output = run_bench(tmp_path, "pattern", 0, controller)
     assert verdict.startswith("FAIL"), verdict
-    assert "data path pin not low in power-down (WE 1, A f, D 5555)" in output
-    assert "moved while clk is high" not in output
-
-
-def test_pins_gated_by_power_down_fail(tmp_path):
-    # WE, A and D cleared by mem_pd through gates move at the rising edge
-    controller = patched_controller(tmp_path, "ctrl_pins_gated.patch")
-    verdict, _, output = run_bench(tmp_path, "pattern", 0, controller)
-    assert verdict.startswith("FAIL"), verdict
-    assert "data path pin moved while clk is high" in output
-    assert "not low in power-down" not in output
+    assert found in output
+    assert absent not in output
