@@ -21,7 +21,7 @@ mode_power   := 2
 CONFIG := signoff/horam.toml
 CORNER ?= typical
 
-.PHONY: all setup cosim test pattern bench signoff initial-state layout rules clean
+.PHONY: all setup cosim test pattern bench signoff initial-state layout rules column-plot clean
 
 all: cosim
 
@@ -55,6 +55,10 @@ build/gds/horam_column.gds: layout/horam_column.py
 
 rules: layout
 	$(LAYOUT_PYTHON) layout/rules.py build/gds/horam_column.gds
+
+# the README's picture of the column, committed beside its generator
+column-plot: layout
+	$(LAYOUT_PYTHON) layout/plot_column.py build/gds/horam_column.gds doc/horam_column.png
 
 test: setup cosim
 	$(RUN) python -m pytest -q tests

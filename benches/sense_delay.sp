@@ -68,6 +68,11 @@ let sense_rise_ns = t_rise*1e9
 let sense_fall_ns = t_fall*1e9
 let q_droop_mV = (2*vhalf - q_min)*1e3
 let q_bump_mV = q_max*1e3
+let sense_ns = sense_rise_ns
+if sense_fall_ns > sense_ns
+  let sense_ns = sense_fall_ns
+end
+echo "sense_ns = $&sense_ns"
 echo "sense_rise_ns = $&sense_rise_ns"
 echo "sense_fall_ns = $&sense_fall_ns"
 echo "q_droop_mV = $&q_droop_mV"

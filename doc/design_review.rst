@@ -5,8 +5,11 @@ The plan of Horam was read before any circuit was drawn, by readers who had
 no part in it, each hunting one kind of failure. The table below keeps every
 finding, its severity, the fix taken into the design and the test or run in
 this project that covers it. A second reading of the plan added three cases
-(C1 to C3) at the end of the table. Where a test or run is not built yet, the
-row says so, and the item stands in ``signoff/pending``.
+(C1 to C3). The schematic macro was then read once more against the
+specification and the sign-off command's help (C4 to C11), and the layout plan
+of the column was given to a reader who had no part in it, whose findings
+that held are C7a to C7e. Where a test or run is not built yet, the row says
+so, and the item stands in ``signoff/pending``.
 
 Findings
 --------
@@ -47,8 +50,8 @@ Findings
      - The wake bench starts from ``.ic`` with VDDP, bit lines and sense
        nodes at 0 V and the cells at checkerboard. The pattern report says
        that its power-down is not the decayed state.
-     - wake bench, every corner. The crossing run at ff, 1.08 V, 85 C is
-       not run yet (pending).
+     - wake bench, every corner; the crossing run at ff, 1.08 V, 85 C
+       (12.62 ns on the extracted column, ``doc/corners.rst``).
    * - R4
      - The standby budget left out the gate current of the on pull-down
        stack, 512 thin-oxide devices with the full supply across them.
@@ -167,11 +170,11 @@ Findings
      - A trial deck of the sense amplifier named a path of the build
        machine in its run line, and no configuration ran it.
      - Minor
-     - The deck is now ``benches/sense_delay.sp``, a bench of
-       ``signoff/horam.toml`` that runs at every corner, with no machine
-       path.
-     - sense_delay bench (``sense_rise_ns``, ``sense_fall_ns``,
-       ``q_droop_mV``, ``q_bump_mV``).
+     - The deck is now ``benches/sense_delay.sp``, with no machine path, and
+       a project row of ``signoff/horam.toml`` (``sense_time``, at most
+       0.5 ns, the read-access budget's share for sensing and output) runs
+       it at every corner.
+     - sense_delay bench, row ``sense_time``.
    * - C7a
      - The layout plan drew the sense amplifier's decision pair as A B B A
        in one strip. Both strip ends are then the drain of A, so an end
@@ -262,9 +265,10 @@ Findings
    * - C11
      - CI took 35 min 46 s and one pattern run is its floor.
      - Serious
-     - See the results below. The pattern's time-out is twice the
-       extracted run, the column's configuration runs beside the macro's
-       on two cores, and no check was dropped.
+     - One extracted pattern run at typical was timed first, and the
+       pattern's time-out set to twice it. The set-up gave no time (see the
+       README), so no check was dropped. The column's configuration runs
+       beside the macro's on one core, and the macro gets all eight.
      - ``.ci/run`` prints its wall time; the README's CPU table.
 
 Results of the covering runs
@@ -281,6 +285,22 @@ bench requires, and the offset sigma was at most 11.46 mV (C1). The word line
 fell 1.22 ns before CLK at the slow corner and 85 C (R10). Standby was
 63.9 nA at fast and 85 C (R4). The whole sign-off took 28 minutes on 8 cores
 (R5).
+
+The sign-off run of commit 1d17ca1 gave these figures for the review of the
+first landing, with every macro bench on the extracted column. With the pins
+at the controller's power-down levels, standby at fast and 85 C is 63.87 nA,
+of which 0.83 nA enters through PD, the gate current of the word-line clamps.
+Every other pin carries less than 0.0001 nA (C4). The pattern bench read 0
+bit errors at every corner with the new controller. A clock left running in
+power-down puts 12.7 fC into CLK on each rising edge, 1.27 uA at 100 MHz (C5).
+Behind 10 ohm of grid the wake in-rush peaks at 3.59 mA at fast and lowers VDD
+at the macro pin by 36 mV, 2.7% of the supply, so the header stays a single
+switch (C8). The column's configuration matched 160 devices and 25 ports in
+LVS, ran read access on the extracted column at 3.69 and 4.02 ns, and caught
+its planted layout fault in lvs (C9, C10, ``signoff run
+signoff/horam_column.toml``). Every macro bench read its stored bit back at
+time 0 (C7b). The whole sign-off of the macro took 43 minutes with six cores
+(C11, see the README).
 
 Cases that held
 ---------------
