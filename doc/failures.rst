@@ -137,3 +137,13 @@ from the operating point. ``benches/include/initial_state.py`` and the access
 deck now write the extracted names, and every macro bench reads back one
 stored bit at time 0 (``ic_q``) and fails if it is not there. A run on the
 schematic column (``--schematic``) now fails on that check, as it should.
+
+Sense-amplifier delay bench never ran
+-------------------------------------
+
+The sense-amplifier delay deck was made a bench of ``signoff/horam.toml``,
+but the sign-off run of commit 1d17ca1 noted "not run, as no row uses them:
+sense_delay". signoff runs only the benches that a row reads. The project row
+``sense_time`` (SAE to Q at most 0.5 ns, every corner) now reads it, and
+``signoff sim signoff/horam.toml sense_delay --corner
+typical,slow,fast,sf,fs`` gave 0.135 to 0.343 ns.
