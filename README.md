@@ -217,4 +217,9 @@ column, the working tree after commit 4215a19). The decks already save only
 the vectors that their measures need. The sign-off took 43 minutes with the macro on six
 cores: the shorter benches queued behind the five pattern runs on one core,
 and the planted fault's standby run comes after the specification. `.ci/run`
-now gives the macro all eight cores and the column one.
+now gives the macro all eight cores and the column one. A clean-clone run of
+`.ci/run` on commit 0899d77 with an empty HOME took 33 min 43 s (the
+macro's specification 27 min, then its planted fault 6 min) and gave the
+same figures, with the sense_time row met at 0.343 ns. One pattern run and
+the fault's standby run after it are the floor, so the 30-minute aim is not
+met.
