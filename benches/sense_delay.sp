@@ -30,6 +30,8 @@ cbl bl 0 25f
 cblb blb 0 25f
 
 * sense enable through a kit buffer, loaded for the other 15 columns
+* 15 x (9.2 fF of drawn SAE wire a column, from the column's extraction, and
+* about 7 fF of SAE gates), about 250 fF
 vsae saesrc 0 pwl(0 0 4n 0 {4n+tedge} {vdd} 6n {vdd} {6n+tedge} 0
 + 14n 0 {14n+tedge} {vdd} 16n {vdd} {16n+tedge} 0
 + 24n 0 {24n+tedge} {vdd} 26n {vdd} {26n+tedge} 0
@@ -37,7 +39,7 @@ vsae saesrc 0 pwl(0 0 4n 0 {4n+tedge} {vdd} 6n {vdd} {6n+tedge} 0
 + 44n 0 {44n+tedge} {vdd} 46n {vdd} {46n+tedge} 0)
 rsae saesrc saein 1k
 xsae sae saein vddp vss sg13g2_buf_4
-csae sae 0 50f
+csae sae 0 250f
 
 * sense amplifier, Q into a kit buffer and wire
 xsa bl blb sae q pd vddp vss horam_sense_amp

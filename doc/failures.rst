@@ -146,4 +146,8 @@ but the sign-off run of commit 1d17ca1 noted "not run, as no row uses them:
 sense_delay". signoff runs only the benches that a row reads. The project row
 ``sense_time`` (SAE to Q at most 0.5 ns, every corner) now reads it, and
 ``signoff sim signoff/horam.toml sense_delay --corner
-typical,slow,fast,sf,fs`` gave 0.135 to 0.343 ns.
+typical,slow,fast,sf,fs`` gave 0.135 to 0.343 ns. The deck still loaded SAE
+with the 50 fF estimated for the other 15 columns, while the drawn column
+carries 9.2 fF of SAE wire alone. With about 250 fF (the drawn wire and the
+SAE gates of 15 columns) the same command gave 0.147 to 0.433 ns, still
+within the row.

@@ -53,7 +53,7 @@ column below says what was extracted.
 | sense_offset (mV, sigma, project row) | at most 15 | 11.46 | slow | sign-off | schematic amplifier |
 | bit_line_split (mV, project row) | at least 90 | 508.1 | slow, 0 C | sign-off | extracted column |
 | wake_inrush (mA, project row) | at most 6 | 3.59 | fast | sign-off | extracted column |
-| sense_time (ns, project row) | at most 0.5 | 0.343 | slow | `signoff sim signoff/horam.toml sense_delay --corner typical,slow,fast,sf,fs` on the working tree after 1d17ca1 | schematic amplifier |
+| sense_time (ns, project row) | at most 0.5 | 0.433 | slow | CI run (below) | schematic amplifier, SAE loaded with the drawn wire of 15 columns |
 | horam_column area (um2) | | 338.8 (6.25 x 54.21 um) | | column | drawn layout |
 | model_standby, controller and flow rows | | not built | | | |
 
@@ -220,6 +220,6 @@ and the planted fault's standby run comes after the specification. `.ci/run`
 now gives the macro all eight cores and the column one. A clean-clone run of
 `.ci/run` on commit 0899d77 with an empty HOME took 33 min 43 s (the
 macro's specification 27 min, then its planted fault 6 min) and gave the
-same figures, with the sense_time row met at 0.343 ns. One pattern run and
+same figures. One pattern run and
 the fault's standby run after it are the floor, so the 30-minute aim is not
 met.
