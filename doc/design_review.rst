@@ -180,7 +180,8 @@ Findings
        in one strip. Both strip ends are then the drain of A, so an end
        dummy cannot be shorted, and sl carries twice the diffusion of slb.
        Added by hand to the schematic amplifier, that imbalance moved the
-       decision point by 63 to 73 mV.
+       decision point by 63 to 73 mV (the reader's own ngspice decks at tt,
+       1.2 V and ss, 1.08 V, not kept in the project).
      - Serious
      - Each pair is drawn as two strips, A B over B A, with the tail in the
        middle and the latch nodes at the ends, so sl and slb carry equal
