@@ -53,7 +53,7 @@ column below says what was extracted.
 | sense_offset (mV, sigma, project row) | at most 15 | 11.46 | slow | sign-off | schematic amplifier |
 | bit_line_split (mV, project row) | at least 90 | 508.1 | slow, 0 C | sign-off | extracted column |
 | wake_inrush (mA, project row) | at most 6 | 3.59 | fast | sign-off | extracted column |
-| sense_time (ns, project row) | at most 0.5 | 0.433 | slow | CI run (below) | schematic amplifier, SAE loaded with the drawn wire of 15 columns |
+| sense_time (ns, project row) | at most 0.5 | 0.433 | slow | CI run of daaf0b0 (below) | schematic amplifier, SAE loaded with the drawn wire of 15 columns |
 | horam_column area (um2) | | 338.8 (6.25 x 54.21 um) | | column | drawn layout |
 | model_standby, controller and flow rows | | not built | | | |
 
@@ -218,8 +218,8 @@ the vectors that their measures need. The sign-off took 43 minutes with the macr
 cores: the shorter benches queued behind the five pattern runs on one core,
 and the planted fault's standby run comes after the specification. `.ci/run`
 now gives the macro all eight cores and the column one. A clean-clone run of
-`.ci/run` on commit 0899d77 with an empty HOME took 33 min 43 s (the
-macro's specification 27 min, then its planted fault 6 min) and gave the
-same figures. One pattern run and
+`.ci/run` on commit daaf0b0 with an empty HOME took 34 min 26 s (the
+macro's specification about 27 min, then its planted fault 6 min) and gave
+the same figures, with sense_time at 0.433 ns at slow. One pattern run and
 the fault's standby run after it are the floor, so the 30-minute aim is not
 met.
