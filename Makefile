@@ -157,6 +157,34 @@ crossing-write_margin_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(C
 crossing-write_margin_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner sf --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_sf_1v08_0c
 crossing-write_margin_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner fs --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_fs_1v32_0c
 
+# the controller's own bench, its reset test and its OpenROAD flow
+.PHONY: controller reset flow
+controller:
+	$(PYTHON) benches/controller/run.py bench --work build/controller
+reset:
+	$(PYTHON) benches/controller/run.py reset --work build/controller
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+# datasheet plots from their own runs, outside CI
+# The rsnm run leaves out mismatch (--samples 0) to draw the nominal cell,
+# and names 1.08 V because --corner fs alone would run at 1.32 V.
+DATASHEET_RUNS ?= build/datasheet
+
+.PHONY: datasheet-plots
+datasheet-plots: setup cosim layout
+	$(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner fs --at vdd=1.08 --samples 0 -j 1 --out $(DATASHEET_RUNS)/rsnm_fs
+	$(RUN) $(SIGNOFF) sim $(CONFIG) access --corner slow --at temp=85 -j 1 --out $(DATASHEET_RUNS)/access_slow
+	$(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner slow -j 1 --out $(DATASHEET_RUNS)/wake_slow
+	mkdir -p $(DATASHEET_RUNS)
+	$(IVERILOG) -g2012 -Wall -s wake_sequence -o $(DATASHEET_RUNS)/wake_sequence.vvp rtl/horam_ctrl.sv doc/plots/wake_sequence.sv
+	vvp -n $(DATASHEET_RUNS)/wake_sequence.vvp +trace=$(DATASHEET_RUNS)/wake_sequence.txt
+	$(RUN) python doc/plots/plot_bench.py --out doc/plots \
+	  --rsnm $(DATASHEET_RUNS)/rsnm_fs/spec/rsnm/fs_vdd_1.08 \
+	  --access $(DATASHEET_RUNS)/access_slow/spec/access/slow_temp_85.0 \
+	  --wake $(DATASHEET_RUNS)/wake_slow/spec/wake/slow --wake-vdd 1.08 \
+	  --trace $(DATASHEET_RUNS)/wake_sequence.txt
+
 signoff: setup cosim layout
 	$(RUN) $(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 

@@ -271,6 +271,22 @@ Findings
        README), so no check was dropped. The column's configuration runs
        beside the macro's on one core, and the macro gets all eight.
      - ``.ci/run`` prints its wall time; the README's CPU table.
+   * - C12
+     - The controller had no check of its own against the macro's pin
+       rules. PD rising on the capture edge of a read, or an access pin
+       moving while CLK is high, passes a scoreboard that compares data
+       only, because the RTL capture samples Q before PD moves.
+     - Serious
+     - The controller's testbench runs against a macro model that counts
+       as failed checks: CS, WE, A or D moving while CLK is high (a CS fall
+       with PD rising at the same instant is the reset, R11), WE, A or D
+       not low while PD is high once PD has been high over a falling edge
+       (C4), PD rising at or before the capture edge of a read in flight or
+       at a write's access edge, and an access while PD is high or before
+       the header's wake cycle (R1). PD changes just after the rising edge
+       by design and is not flagged for that.
+     - controller bench, row ``controller_bench``; planted fault
+       ``ctrl_pd_before_capture`` (``doc/controller.rst``).
 
 Results of the covering runs
 ----------------------------

@@ -151,3 +151,28 @@ with the 50 fF estimated for the other 15 columns, while the drawn column
 carries 9.2 fF of SAE wire alone. With about 250 fF (the drawn wire and the
 SAE gates of 15 columns) the same command gave 0.147 to 0.433 ns, still
 within the row.
+
+PD left on a weak port buffer
+-----------------------------
+
+The first run of the controller through the OpenROAD flow (``make flow``)
+left ``mem_pd`` on ``sg13g2_buf_2`` into the 0.55 pF of the header gate and
+the clamps, a 1.77 ns slew at the slow corner against the 1.0 ns limit.
+Repair did not resize the port buffer. The flow now buffers the ports with
+``sg13g2_buf_4`` (``BUFFER_PORTS_ARGS``), and the SDC's slew limit on
+``mem_pd`` refuses anything weaker than strength 4, as the wake budget asks.
+
+Clock root over the fanout limit
+--------------------------------
+
+With ``CTS_BUF_DISTANCE = 100`` the controller's die was too small for a
+second level of the clock tree, and the root drove 16 sinks against the
+Liberty's limit of 8. The flow now uses 50.
+
+Controller testbench reset never acted
+--------------------------------------
+
+The controller's testbench declared ``rst_n`` low from time 0, which gives no
+edge, so the asynchronous reset did not act and the macro model saw CS and PD
+unknown at the first clock edge. The testbench now asserts reset with an edge
+at 0.5 ns.
