@@ -126,6 +126,7 @@ save xmacro.xcol10.bl xmacro.xcol10.blb xmacro.xcol11.bl xmacro.xcol11.blb
 save xmacro.xcol12.bl xmacro.xcol12.blb xmacro.xcol13.bl xmacro.xcol13.blb
 save xmacro.xcol14.bl xmacro.xcol14.blb xmacro.xcol15.bl xmacro.xcol15.blb
 tran 50p 42n
+wrdata access_wave.dat v(clk) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.xcol0.bl) v(xmacro.xcol0.blb) v(xmacro.sae) v(q0)
 
 * check that the stored words reached the extracted cells
 let ic_q = -1
