@@ -157,6 +157,39 @@ crossing-write_margin_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(C
 crossing-write_margin_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner sf --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_sf_1v08_0c
 crossing-write_margin_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner fs --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_fs_1v32_0c
 
+# model sweeps, outside CI
+# Each signoff sim runs on MODEL_SWEEP_CORES cores, one sweep after another,
+# so run make without -j. A run that fails is not the end of a sweep: it stays
+# in the tables as a failure, and the tables are written from what ran.
+MODEL_SWEEPS      ?= build/model_sweeps
+MODEL_SWEEP_CORES ?= 4
+MODEL_CORNERS     := typical slow fast sf fs
+MODEL_SIM          = $(RUN) $(SIGNOFF) sim benches/model_sweeps.toml
+MODEL_FAILED       = || echo "model-sweeps: a run of $@ failed; the tables list it"
+MODEL_RUNS        := $(MODEL_CORNERS:%=model-standby-%) $(MODEL_CORNERS:%=model-rsnm-%) \
+                     $(MODEL_CORNERS:%=model-hsnm-%) model-sa-offset model-access
+
+# tables and plots from the runs that are there, also after rerunning one sweep
+.PHONY: model-sweeps model-tables $(MODEL_RUNS)
+model-sweeps: $(MODEL_RUNS)
+	$(RUN) python -m horam.model_sweeps $(MODEL_SWEEPS) doc/model_results
+	$(RUN) python doc/plots/plot_model.py doc/model_results doc/plots
+
+model-tables: setup
+	$(RUN) python -m horam.model_sweeps $(MODEL_SWEEPS) doc/model_results
+	$(RUN) python doc/plots/plot_model.py doc/model_results doc/plots
+
+$(MODEL_CORNERS:%=model-standby-%): model-standby-%: setup layout
+	$(MODEL_SIM) model --corner $* --at temp=0,27,55,85 -j $(MODEL_SWEEP_CORES) --out $(MODEL_SWEEPS)/standby_$* $(MODEL_FAILED)
+$(MODEL_CORNERS:%=model-rsnm-%): model-rsnm-%: setup
+	$(MODEL_SIM) rsnm --corner $* --at vdd=0.8,0.9,1.0,1.08,1.2,1.32 --samples 30 -j $(MODEL_SWEEP_CORES) --out $(MODEL_SWEEPS)/rsnm_$* $(MODEL_FAILED)
+$(MODEL_CORNERS:%=model-hsnm-%): model-hsnm-%: setup
+	$(MODEL_SIM) hsnm --corner $* --at temp=0,85 --at vdd=0.2,0.25,0.3,0.35,0.4,0.5,0.8,1.2 --samples 30 -j $(MODEL_SWEEP_CORES) --out $(MODEL_SWEEPS)/hsnm_$* $(MODEL_FAILED)
+model-sa-offset: setup
+	$(MODEL_SIM) sa_offset --corner slow --at vdd=0.8,0.9,1.0,1.08,1.2,1.32 --samples 30 -j $(MODEL_SWEEP_CORES) --out $(MODEL_SWEEPS)/sa_offset $(MODEL_FAILED)
+model-access: setup cosim layout
+	$(MODEL_SIM) access --corner slow --at temp=0 --at vdd=0.8,0.9,1.0,1.08,1.2,1.32 -j $(MODEL_SWEEP_CORES) --out $(MODEL_SWEEPS)/access $(MODEL_FAILED)
+
 # the controller's own bench, its reset test and its OpenROAD flow
 .PHONY: controller reset flow
 controller:

@@ -38,14 +38,16 @@ set num_threads=1
 save v(q)
 
 * check both ends of the search range
+* A Q that settles a few mV below ground is a real result, so only the
+* sentinel of a failed measure counts as "not measured".
 foreach end -1 1
   let trial = $end*reach
   alterparam split = $&trial
   reset
   tran 5p 7n
-  let qend = -1
+  let qend = -1e3
   meas tran qend find v(q) at=6.9n
-  if qend < 0
+  if qend < -1
     echo "error: Q not measured"
     quit 1
   end
@@ -66,9 +68,9 @@ repeat 13
   alterparam split = $split
   reset
   tran 5p 7n
-  let qend = -1
+  let qend = -1e3
   meas tran qend find v(q) at=6.9n
-  if qend < 0
+  if qend < -1
     echo "error: Q not measured"
     quit 1
   end
