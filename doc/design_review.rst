@@ -8,8 +8,8 @@ this project that covers it. A second reading of the plan added three cases
 (C1 to C3). The schematic macro was then read once more against the
 specification and the sign-off command's help (C4 to C11), and the layout plan
 of the column was given to a reader who had no part in it, whose findings
-that held are C7a to C7e. Where a test or run is not built yet, the row says
-so, and the item stands in ``signoff/pending``.
+that held are C7a to C7e. C12 and C13 came with the controller's own
+testbench and the model.
 
 Findings
 --------
@@ -58,7 +58,8 @@ Findings
      - Serious
      - Stack devices 0.2 um wide and a gate-current line in the budget. The
        model carries gate current as a term of its own.
-     - standby row at fast, 85 C. The model is not built yet (pending).
+     - standby row at fast, 85 C; row ``model_standby``, whose model
+       carries the gate current as a term of its own (``doc/model.rst``).
    * - R5
      - The benches alone fill most of the CI time, and each planted fault
        reruns its row at every corner of that row.
@@ -107,8 +108,8 @@ Findings
      - Reset forces ``mem_pd`` high and ``mem_cs`` low at once and the data
        path at the next falling edge.
      - ``tests/test_ctrl_sequences.py`` (reset during a write with CLK
-       high). The datasheet sentence on a reset during an access is not
-       written yet (pending).
+       high); controller bench, 48 resets during an access; the datasheet's
+       Reset section.
    * - C1
      - SAE timing comes from thin-oxide inverters and bit-line development
        from the thick-oxide access device, so the two need not track. A
@@ -287,6 +288,19 @@ Findings
        by design and is not flagged for that.
      - controller bench, row ``controller_bench``; planted fault
        ``ctrl_pd_before_capture`` (``doc/controller.rst``).
+   * - C13
+     - A planted fault reruns its row at every corner of that row. A fault
+       aimed at ``model_standby`` would rerun the model bench, with its
+       transistor standby run, at five corners, about 25 CPU minutes more
+       behind the pattern runs.
+     - Minor
+     - The project row ``model_standby_fast`` holds the same figure to the
+       same 20% at the fast corner alone, beside the locked
+       ``model_standby``. The fault ``decoder_on_array_supply`` wires the
+       decoder's supply to VDD in the top netlist, a path that the block
+       runs never see, and aims at that row.
+     - faults check of ``signoff/horam.toml``; ``doc/model.rst`` (6.03%
+       clean, 61.99% patched at fast).
 
 Results of the covering runs
 ----------------------------

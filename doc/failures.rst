@@ -176,3 +176,63 @@ The controller's testbench declared ``rst_n`` low from time 0, which gives no
 edge, so the asynchronous reset did not act and the macro model saw CS and PD
 unknown at the first clock edge. The testbench now asserts reset with an edge
 at 0.5 ns.
+
+Model block runs all at one temperature
+---------------------------------------
+
+The first block runs of the model bench were labelled 0, 27, 55 and 85 C
+but all ran at 0 C. ngspice's ``option temp=`` wrote into the control
+loop's own variable, also named ``temp``. The loop variable is now
+``celsius``. In the same decks ``@$dev[ids]`` read every device current as
+1, because ngspice does not substitute a variable there. ``@{$dev}[ids]``
+does.
+
+Model without junction leakage
+------------------------------
+
+The model was fitted in three steps, each run with ``signoff sim CONFIG model
+--corner CORNER`` at the five corners. Without a junction term it met the
+row at typical, fast, sf and fs (5.37, 6.03, 1.37 and 0.81%) but the bench
+stopped at slow, where the junctions carry 1.8% of a cell's current at
+85 C and 0.9 V and the paths no longer added up to the supply current. A
+junction term with one activation energy then fitted with 25% rms error,
+because the junctions' activation rises with temperature. The term is now
+quadratic in 1/v_T (1.4% rms), and the errors are 5.36, 7.58, 6.03, 1.21 and
+0.88% (``doc/model.rst``). The header's device currents fell 2.64% short of
+its supply current at fast, 0 C, close to the bench's 3% closure limit. The
+gap was gate-induced drain leakage, which the closure check now counts and
+the model leaves out (at most 2.6% of the header).
+
+Model fault hidden by the model's own bias
+------------------------------------------
+
+The first planted model fault put column 15's periphery on VDD. It raised
+the error at fast only from 6.03% to 13.0%, because its 1.5 nA partly
+cancelled the model's own 6% high reading there. The fault now wires the
+decoder's supply to VDD (61.99%).
+
+Hold margin above zero without a stored state
+---------------------------------------------
+
+At 0.1 to 0.2 V (slow, 0 C) a cell with a single stable point still gave
+squares of 3 to 8 mV in both lobes of its hold butterfly. The hold margin
+is now negative wherever the two curves do not meet at the end of their
+shared range, so a lost state reads as a failure.
+
+Standby sweep refused a pin current out of the macro
+----------------------------------------------------
+
+At slow and 85 C the standby deck's pins carried a net -0.0014 nA, out of
+the macro, because PD's gate current is that small there, and the model
+bench refused it. The bench now requires only the VDD current and the total
+to be positive.
+
+Offset bench refused a Q below ground
+-------------------------------------
+
+At 0.9 and 1.0 V (``make model-sa-offset``, slow) 6 and 10 of 30 offset runs
+stopped with "Q not measured", each a Q that had settled 0.5 to 17 mV below
+ground. The deck took any negative value for the sentinel of a failed
+measure. The sentinel is now -1000 V and only a value below -1 V counts as
+not measured.
+

@@ -177,8 +177,9 @@ standby deck.
      - 0.88%
      - 282 s
 
-Every corner meets the 20% limit. The block runs take 11 to 15 s of each
-run and the standby deck the rest. The model reads high by 5 to 8% wherever
+Every corner meets the 20% limit, and the release run (``signoff run
+signoff/horam.toml --release`` on commit e0b7653) gave the same five errors.
+The block runs take 11 to 15 s of each run and the standby deck the rest. The model reads high by 5 to 8% wherever
 the gate current dominates. The cause is the kit's ``pre_layout`` switch: the
 schematic cell's devices take the default 1, while the extracted column's
 devices carry 0, which shortens the lv gate-to-drain overlap by 9 nm and so
@@ -353,14 +354,14 @@ vdd=...``, all from ``make model-sweeps``. Tables:
      - not evaluated
    * - 0.9 V
      - 188.7 mV, sigma 8.9 mV
-     - 6 of 30 runs failed
+     - 11.41 mV
      - access run failed
      - not evaluated
    * - 1.0 V
      - 199.7 mV, sigma 9.0 mV
-     - 10 of 30 runs failed
+     - 11.47 mV
      - 365.1 mV
-     - not evaluated
+     - -105.3 (fs)
    * - 1.08 V
      - 206.4 mV, sigma 9.3 mV
      - 11.46 mV
@@ -385,9 +386,7 @@ that the Gaussian tails hold, which 30 samples cannot show. The limit below
 wrong bits (``error: Q1 did not rise in the read of word 6`` at 0.8 V,
 ``Q0 did not fall`` at 0.9 V), so the macro does not read there at that
 corner. At 0.8 V the offset bench's sigma of 28 mV shows a latch that has not
-resolved within the bench's window rather than an offset. At 0.9 and 1.0 V
-some offset runs stopped with ``error: Q not measured`` (below), so those
-supplies are not evaluated. The dotted lines of the plot give the read
+resolved within the bench's window rather than an offset. The dotted lines of the plot give the read
 margin's part at every supply.
 
 Data retention
@@ -482,7 +481,8 @@ the address pins then carry 0.16 nA out of the macro.
 Sweep runs
 ----------
 
-``make model-sweeps`` ran once with 4 cores: 38.7 minutes of wall time and
+``make model-sweeps`` ran once with 4 cores, on the working tree after
+commit 46a48c6 before the model was committed in e0b7653: 38.7 minutes of wall time and
 143 CPU minutes, of which the 20 model-bench runs took about 100. Two of its
 parts were then run again, with ``make model-standby-slow model-sa-offset``
 and ``make model-tables`` (10.1 minutes of wall time, 40 CPU minutes), so the
@@ -508,7 +508,10 @@ transistor standby runs alone take 5 minutes each.
        made again.
    * - sa_offset, slow, 0.9 and 1.0 V
      - 6 and 10 of 30 runs stopped with ``error: Q not measured``, each a Q
-       that settled 0.5 to 17 mV below ground. Not evaluated.
+       that settled 0.5 to 17 mV below ground. The deck took any negative
+       value for a failed measure. It now tests a sentinel of -1000 V, and
+       ``make model-sa-offset model-tables`` was run again on the working
+       tree after commit e0b7653 (23 CPU minutes): all 180 runs measured.
    * - access, slow, 0 C, 0.8 and 0.9 V
      - The reads returned wrong bits. The macro does not read there at slow.
 
@@ -524,10 +527,6 @@ What was not run
   corner's own supply.
 - Gate-induced drain leakage is counted in the block runs but not modelled.
 - The offset sigma and the bit-line split were run at the slow corner only.
-  The offset bench rejects a Q settled a few mV below ground as
-  ``Q not measured`` (the deck tests ``qend < 0``), which failed 6 runs at
-  0.9 V and 10 at 1.0 V, so the bit failure at those supplies is not
-  evaluated.
 - The access bench ran at slow and 0 C only. The other corners and 85 C
   were not run against supply.
 - The hold margin was not run below 0.2 V, so "below 0.2 V" is a bound.

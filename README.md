@@ -33,36 +33,53 @@ and extracted, and every macro bench simulates 16 copies of the extracted
 column (capacitance only) with the schematic decoder, timing and header:
 hand-written SPICE with estimated wire loads and the kit's PSP models in
 ngspice-45. The cell and sense-amplifier mismatch benches run on the
-schematic cell and amplifier. The Python model is not built yet. "Sign-off" is
-the whole `signoff run signoff/horam.toml` on commit 1d17ca1, which ended
-SIGNOFF OPEN with only the rows of `signoff/pending` open, and "column" is
-`signoff run signoff/horam_column.toml` on the same commit, which ended
-SIGNOFF PASS. signoff labels every figure of the macro configuration "on the
-schematic" because the decoder, timing and header stay schematic; the Source
-column below says what was extracted.
+schematic cell and amplifier. The Python model (`doc/model.rst`) is fitted
+at each corner to block runs of the schematic cells and compared with the
+macro's standby deck. The controller's figures come from Icarus and from
+its routed and extracted layout (`doc/controller.rst`). "Release" is
+`signoff run signoff/horam.toml --release` on commit e0b7653, which ended
+SIGNOFF PASS, and "column" is `signoff run signoff/horam_column.toml
+--release` on the same commit, which ended SIGNOFF PASS. signoff labels
+every figure of the macro configuration "on the schematic" because the
+decoder, timing and header stay schematic, so the Source column below says
+what was extracted.
 
 | Row | Limit | Figure (worst) | Where | Run | Source |
 |---|---|---|---|---|---|
-| pattern_typical, pattern (bit errors) | 0 | 0 | every corner | sign-off | extracted column |
-| standby (nA, at 85 C, VDD and every input pin) | at most 200 (stretch 100) | 63.87 | fast | sign-off | extracted column |
-| read_access (ns) | at most 6 at slow, 0 and 85 C | 3.69 at 0 C, 4.02 at 85 C | slow | sign-off; column | extracted column |
-| wake (ns) | at most 20 | 13.45 (11.69 to 13.45) | slow | sign-off | extracted column |
-| read_snm (mV, mean minus 3 sigma at 1.08 V) | at least 40 | 178.7 | fs | sign-off | schematic cell |
-| write_margin (mV, mean minus 3 sigma at 1.08 V, 0 C) | at least 100 | 197.6 | sf | sign-off | schematic cell |
-| active_power (uW) | at most 200 | 178.1 | typical | sign-off | extracted column |
-| sense_offset (mV, sigma, project row) | at most 15 | 11.46 | slow | sign-off | schematic amplifier |
-| bit_line_split (mV, project row) | at least 90 | 508.1 | slow, 0 C | sign-off | extracted column |
-| wake_inrush (mA, project row) | at most 6 | 3.59 | fast | sign-off | extracted column |
-| sense_time (ns, project row) | at most 0.5 | 0.433 | slow | CI run of daaf0b0 (below) | schematic amplifier, SAE loaded with the drawn wire of 15 columns |
+| pattern_typical, pattern (bit errors) | 0 | 0 | every corner | release | extracted column |
+| standby (nA, at 85 C, VDD and every input pin) | at most 200 (stretch 100) | 63.87 | fast | release | extracted column |
+| read_access (ns) | at most 6 at slow, 0 and 85 C | 3.69 at 0 C, 4.02 at 85 C | slow | release; column | extracted column |
+| wake (ns) | at most 20 | 13.45 (11.69 to 13.45) | slow | release | extracted column |
+| read_snm (mV, mean minus 3 sigma at 1.08 V) | at least 40 | 178.7 | fs | release | schematic cell |
+| write_margin (mV, mean minus 3 sigma at 1.08 V, 0 C) | at least 100 | 197.6 | sf | release | schematic cell |
+| active_power (uW) | at most 200 | 178.1 | typical | release | extracted column |
+| model_standby (%, model against transistors on standby) | at most 20 | 7.58 (0.88 to 7.58) | slow | release | model; extracted column |
+| controller_bench (failed checks) | 0 | 0 | | release | controller RTL |
+| controller_reset (unknown outputs) | 0 | 0 | | release | controller RTL |
+| flow_route (violations after detailed routing) | 0 | 0 | | release | controller layout |
+| flow_slack_slow (ns, worst of setup and hold, 5% derate) | at least 0 | 0.275 (hold) | slow | release | controller layout, extracted |
+| flow_slack_fast (ns, worst of setup and hold, 5% derate) | at least 0 | 0.112 (hold) | fast | release | controller layout, extracted |
+| sense_offset (mV, sigma, project row) | at most 15 | 11.46 | slow | release | schematic amplifier |
+| sense_time (ns, project row) | at most 0.5 | 0.433 | slow | release | schematic amplifier, SAE loaded with the drawn wire of 15 columns |
+| bit_line_split (mV, project row) | at least 90 | 508.1 | slow, 0 C | release | extracted column |
+| wake_inrush (mA, project row) | at most 6 | 3.59 | fast | release | extracted column |
+| model_standby_fast (%, project row) | at most 20 | 6.03 | fast | release | model; extracted column |
 | horam_column area (um2) | | 338.8 (6.25 x 54.21 um) | | column | drawn layout |
-| model_standby, controller and flow rows | | not built | | | |
+
+The model's other results are in `doc/model.rst`, from `make model-sweeps`
+(model, schematic cell and amplifier, extracted column for the access and
+standby runs): standby within 7.8% of the transistors at 0, 27, 55 and 85 C
+at every corner, a wrong bit in the macro at a probability of 1e-105 or less
+from 1.0 to 1.32 V if the Gaussian tails hold (the macro does not read at
+0.8 and 0.9 V at slow, 0 C), and a data-retention voltage of at most
+0.313 V (fs, 0 C). The datasheet is `doc/datasheet.rst`.
 
 Active power rose from 158.5 uW on the schematic column to 178.1 uW, because
 the drawn SAE, PRE_N and data wires carry more capacitance than their
 estimates (SAE alone is 9.2 fF a column against 12 fF estimated for all 16).
 
 The benches also print these figures, which no row of the specification
-gates, all from the sign-off run:
+gates, all from the release run:
 
 | Figure | Range over the corners | Source |
 |---|---|---|
@@ -83,7 +100,8 @@ is in `doc/corners.rst`. The drawn column and its rule figures are described
 in `doc/layout.rst`, the findings of the design reviews in
 `doc/design_review.rst`, and each design failure met in `doc/failures.rst`.
 
-Items not met or not built are listed in `signoff/pending`, which CI prints.
+Items not met or not built would be listed in `signoff/pending`, which CI
+prints. It is empty.
 
 ![The drawn column, lower half left and upper half right](doc/horam_column.png)
 
@@ -103,23 +121,41 @@ errors in the kit's DRC deck, an LVS match, extraction, and read access on the
 extracted column. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
-Each configuration has a planted fault that its run must catch: a header
-switch copied from a thin-oxide pMOS (standby) and a column layout without
-the thick-oxide stripe over the pull-ups (lvs, with the layout rebuilt by
-`make -B layout` in the copy).
+The runs must catch four planted faults, each a patch applied to a copy of
+the project. In `signoff/horam.toml` a header switch copied from a
+thin-oxide pMOS fails standby (457.6 nA), the decoder's supply wired to VDD
+in the top netlist fails the model's row at the fast corner (61.99%, a path
+that the model's block runs never see), and a controller that raises PD on
+the capture edge of a read fails its own testbench (346 failed checks). In
+`signoff/horam_column.toml` a column layout without the thick-oxide stripe
+over the pull-ups fails lvs, with the layout rebuilt by `make -B layout` in
+the copy.
+
+### Release
+
+`signoff run signoff/horam.toml --release` and `signoff run
+signoff/horam_column.toml --release` on commit e0b7653 both ended
+**SIGNOFF PASS**: every row of the specification and every project row met,
+all four planted faults caught, and `signoff/pending` empty. The macro's run
+took 41 min 43 s with seven cores, the column's 3 min 53 s on one.
 
 ## Getting started
 
 You need ngspice, Icarus Verilog, Python 3 with `venv`, GNU make, the IHP
-SG13G2 PDK under `$PDK_ROOT`, and `$PYTHON_EXE` naming a Python that has
-KLayout's `klayout` module, which the kit's layout scripts need. These
-commands do all set-up and run the main jobs:
+SG13G2 PDK under `$PDK_ROOT`, `$PYTHON_EXE` naming a Python that has
+KLayout's `klayout` module, which the kit's layout scripts need, and for the
+controller's flow Yosys, OpenROAD and the OpenROAD flow scripts under
+`$FLOW_HOME` with the ihp-sg13g2 platform. These commands do all set-up and
+run the main jobs:
 
 ```
-make pattern    # the pattern bench at the typical corner
-make test       # the project's own tests
-make layout     # draws the column into build/gds/horam_column.gds
-make rules      # the project's own LU.b and wide-line space figures
+make pattern     # the pattern bench at the typical corner
+make test        # the project's own tests
+make layout      # draws the column into build/gds/horam_column.gds
+make rules       # the project's own LU.b and wide-line space figures
+make controller  # the controller's own testbench around the macro model
+make reset       # the controller's reset test
+make flow        # the controller through the OpenROAD flow
 ```
 
 `make test` and `make pattern` create a Python environment in `build/venv`
@@ -129,10 +165,14 @@ layout first, because the benches simulate the extracted column and fail if
 the stored words do not reach its cells. `make bench BENCH=wake
 CORNER=slow` runs any bench at one corner, `make signoff` runs the whole
 sign-off of `signoff/horam.toml` (`CONFIG=signoff/horam_column.toml` for the
-column's), and `make -j 4 -k crossings` runs the crossing runs. `.ci/run` is
-what CI runs on a fresh clone: it installs what is missing, calls
-`make test` and `make rules`, runs both sign-offs side by side, and prints
-`signoff/pending` and its own wall time.
+column's), and `make -j 4 -k crossings` runs the crossing runs. Two longer
+jobs run outside CI and write what the documents show: `make model-sweeps`
+(about 180 CPU minutes, without `-j`) runs the model's sweeps into
+`doc/model_results/` and draws its plots, and `make datasheet-plots` (about
+9 CPU minutes) runs the benches behind the datasheet's other plots. `.ci/run`
+is what CI runs on a fresh clone: it installs what is missing, checks that
+the flow's tools are there, calls `make test` and `make rules`, runs both
+sign-offs side by side, and prints `signoff/pending` and its own wall time.
 
 ## Layout of the project
 
@@ -141,13 +181,16 @@ what CI runs on a fresh clone: it installs what is missing, calls
 | `cells/` | One block a file, hand-written SPICE subcircuits, the top `horam` |
 | `layout/` | The column's layout script, its plot and the project's kit-rule script |
 | `rtl/` | The controller `horam_ctrl` |
-| `benches/` | ngspice decks, one for each bench of the configurations, and the wiring-crossing configuration |
+| `benches/` | ngspice decks, one for each bench of the configurations, and the wiring-crossing and model-sweep configurations |
 | `benches/hosts/` | The bench host around the controller, run by d_cosim |
 | `benches/include/` | Shared bench parts and initial states (typed out by `initial_state.py`) |
-| `horam/` | Post scripts of the benches: read SNM, pattern and wake judges, raw reader |
-| `tests/` | pytest tests, the controller testbench, cases and planted faults |
+| `benches/model/` | The model's block decks |
+| `benches/controller/` | The macro model, the controller's testbench and reset test, and their runner |
+| `flow/` | The controller's OpenROAD flow script, configuration and constraints |
+| `horam/` | The Python model and its bench, and the post scripts of the benches: read and hold SNM, pattern and wake judges, raw reader |
+| `tests/` | pytest tests, the controller sequence testbench, cases and planted faults |
 | `signoff/` | Sign-off configurations, the specification's limits, the pending list |
-| `doc/` | Layout, crossings, design review and design failures |
+| `doc/` | Datasheet, model, controller, layout, crossings, design review and design failures, with the plots and their generators in `doc/plots/` and the model's sweep results in `doc/model_results/` |
 
 ## Benches
 
@@ -161,6 +204,10 @@ what CI runs on a fresh clone: it installs what is missing, calls
 | rsnm, write_margin | One cell with mismatch, 30 samples a corner |
 | sa_offset | One sense amplifier with mismatch, 30 samples a corner |
 | sense_delay | One sense amplifier between bit lines split by 150 mV through 20 kOhm, SAE to Q, and Q ignoring the full-swing write after each read |
+| model | A command bench (`horam/model_bench.py`): one cell in each stored state, the header off and one periphery slice at four supplies and four temperatures, the model fitted to them, and the unchanged standby deck at the corner, against which it prints the model's error |
+| controller | The controller in Icarus against a behavioural macro model that flags every breach of the pin rules, with a scoreboard, over 11,403 cycles of directed and fixed-seed random traffic (`doc/controller.rst`) |
+| reset | The controller in Icarus, reset 41 times with unknown and random inputs, counting output bits left unknown |
+| flow | The controller through the stock OpenROAD flow at 100 MHz with CORNERS = slow fast and 5% derate, then OpenSTA at each corner on its own |
 
 Every whole-macro bench runs the controller RTL inside ngspice through
 d_cosim and reaches the macro pins through kit standard cells (PD through
@@ -187,39 +234,39 @@ clock in power-down where you can.
 ## CPU time
 
 Each ngspice run uses one thread. The times below are the wall times of each
-run in the sign-off run of commit 1d17ca1 on the 8-core build machine (the
-macro's configuration on six cores beside the column's on two), with every
+run in the release run of commit e0b7653 on the 8-core build machine (the
+macro's configuration on seven cores beside the column's on one), with every
 core busy.
 
 | Bench | Runs | Time a run | CPU in all |
 |---|---|---|---|
-| pattern (770 ns, about 2,500 PSP devices and the controller) | 5 corners | 23.9 to 26.8 min (26.1 at typical) | 129 min |
-| wake (215 ns) | 5 corners | 6.6 to 7.2 min | 35 min |
-| power (280 ns) | 1 | 9.0 min | 9.0 min |
-| standby (10 us and 20 clock cycles) | 1, and 1 more for the planted fault | 5.5 min, 6.1 min for the fault | 12 min |
-| access (42 ns) | 2 temperatures | 1.6 min | 3.2 min |
-| sa_offset | 30 samples at 5 corners | 5 to 8 s | 16 min |
-| rsnm, write_margin | 30 samples at 5 corners each | under 2 s | 4.4 min |
-| column: drc, lvs, pex, access and its planted fault | 1 | | about 5 min |
+| pattern (770 ns, about 2,500 PSP devices and the controller) | 5 corners | 25.3 to 28.4 min (27.4 at typical) | 136 min |
+| wake (215 ns) | 5 corners | 6.8 to 7.9 min | 37 min |
+| model (block runs, then the standby deck) | 5 corners | 5.3 to 5.8 min | 28 min |
+| power (280 ns) | 1 | 9.8 min | 9.8 min |
+| standby (10 us and 20 clock cycles) | 1 | 5.9 min | 5.9 min |
+| access (42 ns) | 2 temperatures | 1.9 min | 3.7 min |
+| sa_offset | 30 samples at 5 corners | 5 to 9 s | 18 min |
+| rsnm, write_margin, sense_delay | 30 samples at 5 corners each, and 5 runs | under 3 s | 5.1 min |
+| flow (OpenROAD on two cores, then OpenSTA at each corner) | 1 | 43 s | about 1.5 min |
+| controller, reset | 1 each | under 1 s | |
+| planted faults: standby, model at fast, controller | 1 each, side by side | 6.6, 5.6 min and under 1 s | 12.2 min |
+| column: drc, lvs, pex, access and its planted fault | 1 | | 3.9 min |
 
-The pattern runs set the wall time. One extracted pattern run at typical
-took 1,506 s of analysis (25.2 min wall, `signoff sim signoff/horam.toml
-pattern --corner typical` on the working tree after 4215a19 with the column's
-layout key in), against
-1,507 s on the schematic column (the same command before the layout key went
-in), so extraction did not lengthen it. The pattern's time-out is twice that,
-51 minutes. Looking for time in the set-up gave none: a 1 ns print step in
-place of 200 ps changed the power run from 547 s to 526 s of analysis, within
-the spread of a busy machine, and ngspice's `rusage` of the power run put 461
-of its 518 s in loading the device models, over 29,427 iterations at 7,745
-time points with 1,975 of them rejected (both at typical on the schematic
-column, the working tree after commit 4215a19). The decks already save only
-the vectors that their measures need. The sign-off took 43 minutes with the macro on six
-cores: the shorter benches queued behind the five pattern runs on one core,
-and the planted fault's standby run comes after the specification. `.ci/run`
-now gives the macro all eight cores and the column one. A clean-clone run of
-`.ci/run` on commit daaf0b0 with an empty HOME took 34 min 26 s (the
-macro's specification about 27 min, then its planted fault 6 min) and gave
-the same figures, with sense_time at 0.433 ns at slow. One pattern run and
-the fault's standby run after it are the floor, so the 30-minute aim is not
-met.
+The pattern runs set the wall time. signoff starts the rows in their order,
+so the five pattern runs take five cores for 27 minutes while the other two
+work through the shorter benches, the power run starts only after 25
+minutes, and the model runs after the patterns. The specification took 35
+minutes and the planted faults 6.6 minutes after it. One extracted pattern
+run at typical took 1,506 s of analysis in an earlier measurement (`signoff
+sim signoff/horam.toml pattern --corner typical` on the working tree after
+4215a19), against 1,507 s on the schematic column, so extraction did not
+lengthen it. The pattern's time-out is twice that, 51 minutes. Looking for
+time in the set-up gave none: a 1 ns print step in place of 200 ps changed
+the power run from 547 s to 526 s of analysis, within the spread of a busy
+machine, and ngspice's `rusage` of the power run put 461 of its 518 s in
+loading the device models, over 29,427 iterations at 7,745 time points with
+1,975 of them rejected (both at typical on the schematic column, the working
+tree after commit 4215a19). The decks already save only the vectors that
+their measures need. One pattern run and a planted fault's rerun after it
+are the floor, so the 30-minute aim is not met.
