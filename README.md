@@ -268,5 +268,8 @@ machine, and ngspice's `rusage` of the power run put 461 of its 518 s in
 loading the device models, over 29,427 iterations at 7,745 time points with
 1,975 of them rejected (both at typical on the schematic column, the working
 tree after commit 4215a19). The decks already save only the vectors that
-their measures need. One pattern run and a planted fault's rerun after it
-are the floor, so the 30-minute aim is not met.
+their measures need. A clean-clone run of `.ci/run` on commit 008ce6c with
+an empty HOME took 36 min 31 s: 256 tests passed and both configurations
+ended SIGNOFF PASS (the macro's specification 30 min, its planted faults
+6.3 min after it). One pattern run and a planted fault's rerun after it are
+the floor, so the 30-minute aim is not met.
