@@ -85,6 +85,16 @@ def collect(sweep, bench, figure):
     return values, failures
 
 
+def collect_corners(sweeps, prefix, bench, figure):
+    """Collect one bench's sweep at every corner, figures in volts."""
+    volts, failed = {}, {}
+    for corner in CORNERS:
+        values, failures = collect(os.path.join(sweeps, f"{prefix}_{corner}"), bench, figure)
+        volts.update({key: [v * 1e-3 for v in samples] for key, samples in values.items()})
+        failed.update(failures)
+    return volts, failed
+
+
 def statistics(samples):
     samples = np.asarray(samples, dtype=float)
     if len(samples) < 2:
@@ -188,11 +198,7 @@ def main(arguments):
                     ["corner", "vdd", "temp", "cells_nA", "header_nA", "pins_nA", "total_nA", "vddp_mV"], curve_rows)
 
         # read margin against supply
-        read_values, read_failures = {}, {}
-        for corner in CORNERS:
-            values, failures = collect(os.path.join(sweeps, f"rsnm_{corner}"), "rsnm", "rsnm_mV")
-            read_values.update({key: [v * 1e-3 for v in samples] for key, samples in values.items()})
-            read_failures.update(failures)
+        read_values, read_failures = collect_corners(sweeps, "rsnm", "rsnm", "rsnm_mV")
         write_table(os.path.join(results, "read_margin.csv"), command,
                     f"signoff sim {CONFIG} rsnm --corner CORNER --at vdd=... --samples 30",
                     ["corner", "temp", "vdd", "samples", "failed", "mean_mV", "sigma_mV", "mean_minus_3sigma_mV"],
@@ -245,11 +251,7 @@ def main(arguments):
                     rows)
 
         # hold margin and retention voltage
-        hold_values, hold_failures = {}, {}
-        for corner in CORNERS:
-            values, failures = collect(os.path.join(sweeps, f"hsnm_{corner}"), "hsnm", "hsnm_mV")
-            hold_values.update({key: [v * 1e-3 for v in samples] for key, samples in values.items()})
-            hold_failures.update(failures)
+        hold_values, hold_failures = collect_corners(sweeps, "hsnm", "hsnm", "hsnm_mV")
         write_table(os.path.join(results, "hold_margin.csv"), command,
                     f"signoff sim {CONFIG} hsnm --corner CORNER --at temp=0,85 --at vdd=... --samples 30",
                     ["corner", "temp", "vdd", "samples", "failed", "mean_mV", "sigma_mV", "mean_minus_3sigma_mV"],
