@@ -21,7 +21,7 @@ mode_power   := 2
 CONFIG := signoff/horam.toml
 CORNER ?= typical
 
-.PHONY: all setup cosim test pattern bench signoff initial-state layout rules column-plot clean
+.PHONY: all setup cosim test pattern bench signoff initial-state layout rules column-plot macro-plot macro-views clean
 
 all: cosim
 
@@ -46,19 +46,43 @@ $(COSIM_DIR):
 initial-state:
 	$(PYTHON) benches/include/initial_state.py benches/include
 
-# drawn column and the project's own kit-rule figures
-layout: build/gds/horam_column.gds
+# drawn blocks and the project's own kit-rule figures
+# Every layout/horam*.py but the shared helpers draws one block of that name.
+BLOCKS    := $(filter-out horam_layout horam_lef,$(basename $(notdir $(wildcard layout/horam*.py))))
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/horam_column.gds: layout/horam_column.py
+layout: $(BLOCK_GDS)
+
+build/gds/%.gds: layout/%.py layout/horam_layout.py
 	@test -n "$(LAYOUT_PYTHON)" || { echo "error: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
-	$(LAYOUT_PYTHON) layout/horam_column.py $@
+	$(LAYOUT_PYTHON) layout/$*.py $@
+
+# the macro places the other blocks and writes its LEF beside its GDS
+build/gds/horam.gds: $(filter-out build/gds/horam.gds,$(BLOCK_GDS)) layout/horam_lef.py
+
+# the macro's own benches, with the flat names of the macro extracted in one piece
+build/benches/macro_access.sp: benches/access.sp benches/flatten_names.py
+	mkdir -p build/benches
+	$(PYTHON) benches/flatten_names.py benches/access.sp $@
+
+# the LVS reference of the top: its schematic less the estimated wire
+# capacitors that only the hierarchical macro benches take
+build/lvs/horam.spice: cells/horam.spice
+	mkdir -p build/lvs
+	sed '/^c[a-z]* [A-Z_]* VSS [0-9.]*f$$/d' $< > $@
+
+macro-views: build/benches/macro_access.sp build/lvs/horam.spice
 
 rules: layout
-	$(LAYOUT_PYTHON) layout/rules.py build/gds/horam_column.gds
+	for gds in $(BLOCK_GDS); do $(LAYOUT_PYTHON) layout/rules.py $$gds || exit 1; done
 
 # the README's picture of the column, committed beside its generator
 column-plot: layout
 	$(LAYOUT_PYTHON) layout/plot_column.py build/gds/horam_column.gds doc/horam_column.png
+
+# the README's picture of the whole macro, committed beside its generator
+macro-plot: layout
+	$(LAYOUT_PYTHON) layout/plot_macro.py build/gds/horam.gds doc/horam.png
 
 test: setup cosim
 	$(RUN) python -m pytest -q tests
@@ -68,7 +92,7 @@ pattern: setup cosim layout
 	$(RUN) $(SIGNOFF) sim $(CONFIG) pattern --corner $(CORNER) --out build/sim/pattern
 
 # one bench at one corner, as in make bench BENCH=wake CORNER=slow
-bench: setup cosim layout
+bench: setup cosim layout macro-views
 	$(RUN) $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)
 
 # crossings of the specification's ranges, outside CI
@@ -114,17 +138,38 @@ CROSSING_RUNS  := wake_ss_1v08_0c \
 .PHONY: crossings $(CROSSING_RUNS:%=crossing-%)
 crossings: $(CROSSING_RUNS:%=crossing-%)
 
-crossing-wake_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner slow --at vdd=1.08 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_ss_1v08_0c
-crossing-wake_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner slow --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_ss_1v08_85c
-crossing-wake_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner fast --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_ff_1v08_85c
-crossing-wake_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner fast --at vdd=1.32 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_ff_1v32_0c
-crossing-wake_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner sf --at vdd=1.08 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_sf_1v08_0c
-crossing-wake_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) wake --corner fs --at vdd=1.32 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/wake_fs_1v32_0c
-crossing-access_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner slow --at vdd=1.08 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ss_1v08_0c
-crossing-access_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner slow --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ss_1v08_85c
-crossing-access_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner fast --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ff_1v08_85c
-crossing-access_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner fast --at vdd=1.32 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ff_1v32_0c
-crossing-access_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner sf --at vdd=1.08 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_sf_1v08_0c
+# Each run's name gives its command, read from its end. A run of the
+# specification's ranges is BENCH_PROCESS_SUPPLY_TEMPERATURE
+# (sa_offset_ss_1v08_0c is sa_offset at slow, 1.08 V and 0 C), and a wiring
+# run is BENCH_PROCESS_wiringPERCENT on benches/crossings.toml.
+comma := ,
+CROSSING_CORNER_ss := slow
+CROSSING_CORNER_ff := fast
+CROSSING_CORNER_sf := sf
+CROSSING_CORNER_fs := fs
+WIRING_CORNER_ss   := ss_cbcs
+WIRING_CORNER_ff   := ff_cwcs
+CROSSING_SAMPLED   := sa_offset rsnm write_margin
+
+crossing_reverse = $(if $(1),$(call crossing_reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
+crossing_field   = $(word $(2),$(call crossing_reverse,$(subst _, ,$(1))))
+crossing_wiring  = $(patsubst wiring%,%,$(filter wiring%,$(call crossing_field,$(1),1)))
+crossing_process = $(call crossing_field,$(1),$(if $(call crossing_wiring,$(1)),2,3))
+crossing_bench   = $(firstword $(subst _$(call crossing_process,$(1))_, ,$(1)))
+crossing_range   = --corner $(CROSSING_CORNER_$(call crossing_process,$(1))) \
+                   --at vdd=$(subst v,.,$(call crossing_field,$(1),2)) \
+                   --at temp=$(patsubst %c,%,$(call crossing_field,$(1),1))
+crossing_scaled  = -D wiring=$(call crossing_wiring,$(1)) \
+                   --corner $(WIRING_CORNER_$(call crossing_process,$(1))) --at temp=0$(comma)85
+crossing_command = $(SIGNOFF) sim $(if $(call crossing_wiring,$(1)),benches/crossings.toml,$(CONFIG)) \
+                   $(call crossing_bench,$(1)) \
+                   $(if $(call crossing_wiring,$(1)),$(call crossing_scaled,$(1)),$(call crossing_range,$(1))) \
+                   $(if $(filter $(call crossing_bench,$(1)),$(CROSSING_SAMPLED)),--samples 30) \
+                   -j $(CROSSING_CORES) --out $(CROSSINGS)/$(1)
+
+$(CROSSING_RUNS:%=crossing-%): crossing-%: setup cosim
+	$(RUN) $(strip $(call crossing_command,$*))
+
 # wiring against transistors: the extracted column with its wiring
 # capacitance scaled by 120% and 80% (benches/crossings.toml)
 WIRING := build/crossings/horam_column_wiring120.spice build/crossings/horam_column_wiring80.spice
@@ -134,28 +179,11 @@ $(WIRING) &: build/gds/horam_column.gds benches/scale_wiring.py
 	$(PYTHON) benches/scale_wiring.py build/extracted/horam_column.spice 1.2 build/crossings/horam_column_wiring120.spice
 	$(PYTHON) benches/scale_wiring.py build/extracted/horam_column.spice 0.8 build/crossings/horam_column_wiring80.spice
 
-crossing-access_ff_wiring120: setup cosim $(WIRING) ; $(RUN) $(SIGNOFF) sim benches/crossings.toml access -D wiring=120 --corner ff_cwcs --at temp=0,85 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ff_wiring120
-crossing-access_ss_wiring80: setup cosim $(WIRING) ; $(RUN) $(SIGNOFF) sim benches/crossings.toml access -D wiring=80 --corner ss_cbcs --at temp=0,85 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_ss_wiring80
-crossing-access_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) access --corner fs --at vdd=1.32 --at temp=0 -j $(CROSSING_CORES) --out $(CROSSINGS)/access_fs_1v32_0c
-crossing-standby_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) standby --corner fast --at vdd=1.08 --at temp=85 -j $(CROSSING_CORES) --out $(CROSSINGS)/standby_ff_1v08_85c
-crossing-sa_offset_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner slow --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_ss_1v08_0c
-crossing-sa_offset_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner slow --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_ss_1v08_85c
-crossing-sa_offset_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner fast --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_ff_1v08_85c
-crossing-sa_offset_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner fast --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_ff_1v32_0c
-crossing-sa_offset_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner sf --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_sf_1v08_0c
-crossing-sa_offset_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) sa_offset --corner fs --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/sa_offset_fs_1v32_0c
-crossing-rsnm_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner slow --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_ss_1v08_0c
-crossing-rsnm_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner slow --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_ss_1v08_85c
-crossing-rsnm_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner fast --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_ff_1v08_85c
-crossing-rsnm_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner fast --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_ff_1v32_0c
-crossing-rsnm_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner sf --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_sf_1v08_0c
-crossing-rsnm_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) rsnm --corner fs --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/rsnm_fs_1v32_0c
-crossing-write_margin_ss_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner slow --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_ss_1v08_0c
-crossing-write_margin_ss_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner slow --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_ss_1v08_85c
-crossing-write_margin_ff_1v08_85c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner fast --at vdd=1.08 --at temp=85 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_ff_1v08_85c
-crossing-write_margin_ff_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner fast --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_ff_1v32_0c
-crossing-write_margin_sf_1v08_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner sf --at vdd=1.08 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_sf_1v08_0c
-crossing-write_margin_fs_1v32_0c: setup cosim layout ; $(RUN) $(SIGNOFF) sim $(CONFIG) write_margin --corner fs --at vdd=1.32 --at temp=0 --samples 30 -j $(CROSSING_CORES) --out $(CROSSINGS)/write_margin_fs_1v32_0c
+# the drawn layout under the range runs, the scaled netlists under the wiring runs
+CROSSING_WIRING_RUNS := $(foreach run,$(CROSSING_RUNS),$(if $(findstring _wiring,$(run)),$(run)))
+CROSSING_RANGE_RUNS  := $(filter-out $(CROSSING_WIRING_RUNS),$(CROSSING_RUNS))
+$(CROSSING_RANGE_RUNS:%=crossing-%): layout
+$(CROSSING_WIRING_RUNS:%=crossing-%): $(WIRING)
 
 # model sweeps, outside CI
 # Each signoff sim runs on MODEL_SWEEP_CORES cores, one sweep after another,
@@ -218,7 +246,7 @@ datasheet-plots: setup cosim layout
 	  --wake $(DATASHEET_RUNS)/wake_slow/spec/wake/slow --wake-vdd 1.08 \
 	  --trace $(DATASHEET_RUNS)/wake_sequence.txt
 
-signoff: setup cosim layout
+signoff: setup cosim layout macro-views
 	$(RUN) $(SIGNOFF) run $(CONFIG) $(SIGNOFF_FLAGS)
 
 clean:

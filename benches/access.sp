@@ -9,7 +9,6 @@ Horam read access
 .include $ROOT/cells/horam_header.spice
 .include $ROOT/cells/horam_predecoder.spice
 .include $ROOT/cells/horam_row.spice
-.include $ROOT/cells/horam_decoder.spice
 .include $ROOT/cells/horam.spice
 * kit standard cells, found on the kit's source path
 .include sg13g2_stdcell.spice

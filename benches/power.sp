@@ -18,7 +18,7 @@ vvss vss 0 0
 
 .control
 save xmacro.xcol0.xcell1_q
-save clk cs done vvdd#branch
+save clk cs done err0 err1 err2 err3 err4 err5 err6 err7 vvdd#branch
 * keep the default truncation tolerance, which the host's XSPICE devices
 * would otherwise lower to 1 for the whole circuit
 set xtrtol=7
@@ -56,11 +56,27 @@ end
 
 * CS must be high at all 20 rising edges
 let tlast = tstart + 190e-9
-let cslow = 1
+let cslow = -1
 meas tran cslow min v(cs) from=$&tstart to=$&tlast
 if cslow < half
-  echo "error: CS fell before the last of the 20 access cycles"
+  echo "error: CS not measured, or it fell before the last of the 20 access cycles"
   quit 1
+end
+
+* the host must have finished its sequence without a bit error
+let done_end = -1
+meas tran done_end find v(done) at=279n
+if done_end < 0.7*vdd_cs
+  echo "error: done not high at the end, the host did not finish"
+  quit 1
+end
+foreach pin err0 err1 err2 err3 err4 err5 err6 err7
+  let err_end = -1
+  meas tran err_end find v($pin) at=279n
+  if err_end < -0.5 or err_end > 0.3*vdd_cs
+    echo "error: $pin not low at the end, the host counted bit errors"
+    quit 1
+  end
 end
 
 let p_active_uW = -iavg*vdd_cs*1e6

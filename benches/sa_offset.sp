@@ -22,10 +22,12 @@ cbl bl 0 25f
 cblb blb 0 25f
 
 * sense enable through a kit buffer, loaded for the other 15 columns
+* 15 x (9.2 fF of drawn SAE wire a column, from the column's extraction, and
+* about 7 fF of SAE gates), about 250 fF, as in the sense-delay bench
 vsae saesrc 0 pwl(0 0 5n 0 5.1n {vdd})
 rsae saesrc saein 1k
 xsae sae saein vddp vss sg13g2_buf_4
-csae sae 0 50f
+csae sae 0 250f
 
 * sense amplifier, Q into a kit buffer and wire
 xsa bl blb sae q pd vddp vss horam_sense_amp

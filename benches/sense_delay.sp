@@ -60,7 +60,7 @@ meas tran t_rise trig v(sae) val=vhalf rise=2 targ v(q) val=vhalf td=14n rise=1
 meas tran t_fall trig v(sae) val=vhalf rise=4 targ v(q) val=vhalf td=34n fall=1
 meas tran q_min min v(q) from=16.5n to=31n
 meas tran q_max max v(q) from=36.5n to=51n
-if t_rise < 0 or t_fall < 0 or q_min < 0
+if t_rise < 0 or t_fall < 0 or q_min < 0 or q_max < -0.5
   echo "error: Q did not follow the reads"
   quit 1
 end

@@ -5,9 +5,9 @@ Horam standby current
 * is what enters the macro through VDD and through every input pin. The kit
 * buffers have their own supply. After the standby window the clock runs for
 * 20 cycles at 100 MHz, and the charge into the CLK pin on its rising edges
-* gives the cost of a clock left running in power-down.
+* gives the cost of a clock left running in power-down. Every stored bit is
+* checked at the end of the run.
 
-.include $ROOT/cells/horam_decoder.spice
 .include $ROOT/cells/horam.spice
 .include sg13g2_stdcell.spice
 .csparam vdd_cs={vdd}
@@ -56,7 +56,16 @@ xmacro vdd vss pd clk cs we a a a a d d d d d d d d d d d d d d d d
 .include $ROOT/benches/include/checkerboard.ic
 
 .control
-save xmacro.xcol0.xcell1_q
+* save both nodes of every stored bit
+let column = 0
+while column < 16
+  let word = 0
+  while word < 16
+    save xmacro.xcol{$&column}.xcell{$&word}_q xmacro.xcol{$&column}.xcell{$&word}_qb
+    let word = word + 1
+  end
+  let column = column + 1
+end
 save vvdd#branch vipd#branch viclk#branch vics#branch viwe#branch via#branch vid#branch
 save xmacro.vddp
 let tstop = clock_start + 205e-9
@@ -144,6 +153,44 @@ let charge_fC = 1e15*charge/edges
 echo "standby: $&edges rising edges, $&charge_fC fC each into CLK"
 let clk_cost_uA = 1e6*1e8*charge/edges
 echo "clk_cost_uA = $&clk_cost_uA"
+
+* check every stored bit at the end of the run
+* The split is q - qb signed by the stored checkerboard value, so a flipped
+* cell reads negative. A bit whose nodes are missing stops the run.
+let flipped = 0
+let min_split = vdd_cs
+let column = 0
+while column < 16
+  let word = 0
+  while word < 16
+    set cell = "xmacro.xcol{$&column}.xcell{$&word}"
+    let split = 0
+    let split = v({$cell}_q) - v({$cell}_qb)
+    if length(split) < 2
+      echo "error: the stored bit of $cell not measured"
+      quit 1
+    end
+    let sign = 2*((word + column) % 2) - 1
+    let start = sign*split[0]
+    let final = sign*split[length(split) - 1]
+    if start < 0.9*vdd_cs
+      echo "error: the initial state did not reach $cell"
+      quit 1
+    end
+    if final < 0
+      let flipped = flipped + 1
+      echo "standby: $cell flipped"
+    end
+    if final < min_split
+      let min_split = final
+    end
+    let word = word + 1
+  end
+  let column = column + 1
+end
+let min_split_mV = 1e3*min_split
+echo "flipped_bits = $&flipped"
+echo "min_split_mV = $&min_split_mV"
 rusage time
 .endc
 .end

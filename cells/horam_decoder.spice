@@ -6,17 +6,6 @@
 xlow A0 A1 WLEN p0 p1 p2 p3 VDDP VSS horam_predecoder
 xhigh A2 A3 WLEN r0 r1 r2 r3 VDDP VSS horam_predecoder
 
-* predecode wires
-* about 40 um along the rows on Metal2
-cp0 p0 VSS 6f
-cp1 p1 VSS 6f
-cp2 p2 VSS 6f
-cp3 p3 VSS 6f
-cr0 r0 VSS 6f
-cr1 r1 VSS 6f
-cr2 r2 VSS 6f
-cr3 r3 VSS 6f
-
 * rows
 xrow0 p0 r0 WL0 PD VDDP VSS horam_row
 xrow1 p1 r0 WL1 PD VDDP VSS horam_row

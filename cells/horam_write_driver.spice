@@ -2,7 +2,8 @@
 .subckt horam_write_driver BL BLB D WPULSE VDDP VSS
 
 * data complement
-* minimum inverter, it drives one 1.5 um stack gate
+* twice the minimum width, pMOS twice the nMOS for even edges, into one
+* 1.5 um stack gate
 xdbp db D VDDP VDDP sg13_lv_pmos w=0.6u l=0.13u
 xdbn db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 

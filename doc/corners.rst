@@ -424,6 +424,83 @@ No block stopped working or missed a row at a crossing. The slowest wake
 margin (1.22 ns) all fall at ss, 1.08 V, 85 C, and the smallest read SNM
 (180.6 mV) at ff, 1.08 V, 85 C.
 
+Access after the SAE tap moved
+------------------------------
+
+The results above were taken before SAE moved to an earlier tap and before
+the decoder, timing block and header were drawn. The access bench was run
+again at every corner and access crossing with every drawn block extracted
+(``signoff sim signoff/horam.toml access --corner C --at vdd=V --at temp=T
+-j 1``), and the two wiring crossings by hand with the column's capacitors
+scaled. Every run met its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - t_access (ns)
+     - Word line to CLK falling (ns)
+     - Split at SAE (mV)
+   * - ss, 1.08 V, 0 C (slow)
+     - 2.87
+     - 1.61
+     - 194.0
+   * - ss, 1.08 V, 85 C
+     - 2.99
+     - 1.38
+     - 217.8
+   * - tt, 1.2 V, 27 C (typical)
+     - 1.85
+     - 2.78
+     - 336.4
+   * - ff, 1.32 V, 0 C (fast)
+     - 1.25
+     - 3.48
+     - 454.1
+   * - sf, 1.08 V, 85 C
+     - 2.31
+     - 2.11
+     - 206.5
+   * - fs, 1.32 V, 85 C
+     - 1.69
+     - 2.94
+     - 485.1
+   * - ff, 1.08 V, 85 C
+     - 1.92
+     - 2.69
+     - 287.0
+   * - sf, 1.08 V, 0 C
+     - 2.19
+     - 2.33
+     - 189.4
+   * - fs, 1.32 V, 0 C
+     - 1.53
+     - 3.20
+     - 493.4
+   * - ff, 1.32 V, wiring 120%, 0 C
+     - 1.29
+     -
+     - 415
+   * - ff, 1.32 V, wiring 120%, 85 C
+     - 1.44
+     -
+     - 399
+   * - ss, 1.08 V, wiring 80%, 0 C
+     - 2.75
+     -
+     - 213
+   * - ss, 1.08 V, wiring 80%, 85 C
+     - 2.87
+     -
+     - 240
+
+The smallest split, 189.4 mV at sf, 1.08 V, 0 C, lies inside the 150 to
+250 mV that the tap was placed for. These runs used the decoder before its
+predecoder drivers grew. With the final decoder the word line ends later:
+the access bench at slow gave 1.315 and 1.09 ns from the word line falling
+to CLK falling at 0 and 85 C, with splits of 212.5 and 234.7 mV.
+
 Passives against transistors
 ----------------------------
 

@@ -39,9 +39,8 @@ rules below.
 
 The array and the header sit on VDD. The decoder, timing, precharge, write
 drivers and sense amplifiers sit on VDDP, the header's drain, which has no
-pin. The column is drawn and measures 6.25 by 54.21 um (338.8 um2), so 16
-columns are 100 um wide. The decoder, timing block and header are not drawn
-yet, so the macro has no area figure.
+pin. The whole macro is drawn: 123.5 by 62.31 um, 7,695 um2, or 30.1 um2 a
+bit (``signoff run signoff/horam_macro.toml``, figure horam.area_um2).
 
 Pins
 ----
@@ -117,6 +116,58 @@ The controller's ports are these:
    * - mem_q[15:0]
      - in
      - From the macro pins Q0 to Q15.
+
+Size and pin positions
+----------------------
+
+The macro is a CLASS BLOCK abstract of 123.5 by 62.31 um in
+``build/lef/horam.lef``, written by ``make layout`` from the same script as
+its GDS. The origin is the lower left corner. Positions below are the pin
+shapes in the LEF, in um. Metal1 to Metal4 are obstructed over the whole
+macro outside the pins, and Metal5 and the top metals are free, so a tile
+routes over the macro on Metal5 and above and feeds VDD and VSS from there.
+Keep a placement halo around the macro, because its blocks reach its edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 14 56
+
+   * - Pin
+     - Layer
+     - Edge
+     - Shape
+   * - A1, A0, A3, A2
+     - Metal3
+     - left
+     - x = 0 to 0.4, 0.2 um high, lower edges at y = 20.71, 23.05,
+       26.21 and 28.55
+   * - WE, CS, CLK
+     - Metal3
+     - left
+     - x = 0 to 0.4, 0.2 um high, lower edges at y = 11.30, 11.80 and
+       12.80
+   * - PD
+     - Metal4
+     - left
+     - x = 0 to 0.3, y = 0 to 1.0, on the PD line that runs up the left
+       edge
+   * - Q i
+     - Metal2
+     - lower
+     - x = 25.30 + 6.25 i to 25.50 + 6.25 i, y = 0 to 0.5
+   * - D i
+     - Metal2
+     - lower
+     - x = 28.58 + 6.25 i to 28.78 + 6.25 i, y = 0 to 0.5
+   * - VSS
+     - Metal4
+     - all of its height
+     - eight straps 1 um wide at x = 25.1 + 12.5 k (k = 0 to 7), y = 0
+       to 62.31
+   * - VDD
+     - Metal4
+     - all of its height
+     - eight straps 1 um wide at x = 26.7 + 12.5 k, y = 0 to 62.31
 
 Operation
 ---------
@@ -469,9 +520,19 @@ Reset
 -----
 
 rst_n is asynchronous and active low. It forces mem_pd high and mem_cs low at
-once, and resets mem_we, mem_a and mem_d at the next falling edge, so no
-address or data pin moves while CLK is high. After reset the macro is in
-power-down, and the first request follows the wake-up sequence above.
+once, and resets mem_we, mem_a and mem_d at the first falling edge of CLK
+after it is asserted, so no address or data pin moves while CLK is high.
+mem_we, mem_a and mem_d are therefore unknown from power-up until the first
+falling edge after reset. The macro starts no access in that time, because
+mem_cs is low and mem_pd high, but the clock must run during reset for the
+edge to come. After reset the macro is in power-down, and the first request
+follows the wake-up sequence above.
+
+The reset test (``make reset``, ``benches/controller/reset_tb.sv``) checks
+that mem_pd, mem_cs and the host-side outputs are known from the assertion of
+reset on, and mem_we, mem_a and mem_d from the first falling edge after it,
+at power-up with every input unknown and in 40 resets anywhere in the cycle.
+It gave 0 unknown outputs.
 
 A reset during an access leaves the word of that access undefined. Write it
 again before you read it. The controller's pin behaviour in a reset during a

@@ -9,7 +9,10 @@ this project that covers it. A second reading of the plan added three cases
 specification and the sign-off command's help (C4 to C11), and the layout plan
 of the column was given to a reader who had no part in it, whose findings
 that held are C7a to C7e. C12 and C13 came with the controller's own
-testbench and the model.
+testbench and the model. C14 to C21 and C23 to C26 came from the review of
+the second and third landings, and C22a to C22e from a fresh reader of the
+macro's layout plan, who worked concrete cases before anything but the
+column was drawn.
 
 Findings
 --------
@@ -301,6 +304,190 @@ Findings
        runs never see, and aims at that row.
      - faults check of ``signoff/horam.toml``; ``doc/model.rst`` (6.03%
        clean, 61.99% patched at fast).
+   * - C14
+     - No bench showed that the data survives power-down. The standby bench
+       started with VDDP forced to 0 V and checked one bit at time 0, the
+       pattern bench's power-down lasts five cycles, and the wake bench
+       starts from .ic. A cell that flipped while VDDP and the released bit
+       lines decay after PD rises would pass every row.
+     - Serious
+     - The standby bench checks all 256 stored bits at the end of its run and
+       prints the count of flipped bits and the smallest split q - qb (signed,
+       so a flipped cell reads negative); a bit that cannot be measured fails
+       the run. ``benches/retention.sp`` enters power-down from the active
+       state (VDDP and bit lines at VDD, PD raised through an
+       ``sg13g2_buf_4``, the other pins held low), holds 10 us, in which
+       VDDP falls below 0.1 V after 7.24 us at fast, 85 C, and checks all
+       256 bits.
+     - retention bench at every corner, 85 C, project rows ``retention``
+       (0 flipped bits) and ``retention_split`` (stretch); standby bench,
+       project row ``standby_flips``.
+   * - C15
+     - The model was compared with the transistors only at points inside its
+       own fit, because the fit grid holds every corner's own point.
+     - Serious
+     - Each term is fitted on the grid less the compared point, and block
+       runs at 40 and 70 C and 1.15 V are predicted and printed with their
+       errors. ``model.standby_error_pct`` is the prediction's error, and
+       ``model.block_error_pct`` the largest error at the points off the grid.
+     - model bench at every corner, rows ``model_standby`` and
+       ``model_standby_fast``; ``tests/test_model.py``.
+   * - C16
+     - The active-power bench preset its CS guard to a passing value, so a
+       failed measure passed it, and its host's done pin was saved but never
+       checked.
+     - Minor
+     - The guard is preset to a failing value, and the run requires done high
+       and no host error at its end.
+     - power bench, row ``active_power``.
+   * - C17
+     - The offset bench loaded SAE with 50 fF while the sense-delay bench
+       used the drawn 250 fF, so the offset was taken with a faster SAE edge
+       than the macro has.
+     - Minor
+     - Both benches load SAE with the drawn 250 fF.
+     - sa_offset bench, row ``sense_offset``.
+   * - C18
+     - The sense-delay bench printed the droop and bump of Q while the bit
+       lines take the opposite value, but nothing judged them.
+     - Minor
+     - Project rows ``sense_q_droop`` and ``sense_q_bump`` hold both at
+       108 mV (10% of 1.08 V) at every corner, and a failed measure fails the
+       run.
+     - sense_delay bench.
+   * - C19
+     - The reset test armed after the first falling edge, so mem_we, mem_a
+       and mem_d went unchecked before it.
+     - Minor
+     - The test watches mem_pd, mem_cs and the host's outputs from reset on
+       and the data path from the first falling edge on. The datasheet says
+       that the data path is unknown until that edge.
+     - reset test, row ``controller_reset``; ``tests/test_controller.py``
+       (a controller whose mem_cs has no asynchronous reset is caught).
+   * - C20
+     - Comments and figures disagreed with the netlist or run beside them:
+       the row clamp's comment named the wake ramp, the write driver's
+       "minimum" sat on 0.6 and 0.3 um devices, the timing block's SAE load
+       read about 100 fF against 147 fF drawn, the split at SAE read 490 mV
+       where the release run gave 507 mV, and the README's bit-failure
+       figure (1e-105) was not the model's (1.7e-104).
+     - Minor
+     - Each comment follows its netlist, and each figure in the README and
+       ``doc/`` names the run that made it. The 490 mV in the results below
+       belongs to the run that it names (aac0ab0).
+     - read in the tree.
+   * - C21
+     - SAE fired late. At slow the bit line fell about 780 mV before SAE
+       (507 mV of split at SAE in the release run against the 150 mV that
+       the architecture budgets), because the SAE tap was placed for the
+       schematic's worst case and never moved.
+     - Minor
+     - SAE takes d4 of a seven-stage delay line of 0.45 um stages (was d8
+       of nine 0.6 um stages), set on the drawn timing block. A read's word
+       line ends at d5 and a write's at d7, so a write keeps its longer
+       pulse. The smallest split at SAE over every corner and access
+       crossing is 189.4 mV (sf, 1.08 V, 0 C), and read access at slow fell
+       from 3.69 and 4.02 ns to 2.87 and 2.99 ns at 0 and 85 C (access bench,
+       every drawn block extracted). The project row ``bit_line_split``
+       now needs 150 mV, a stretch row ``bit_line_split_target`` holds
+       250 mV at most, and the row ``wl_margin`` holds the word line's end
+       1 ns before CLK falls.
+     - access bench at every corner and crossing, rows ``bit_line_split``,
+       ``bit_line_split_target``, ``wl_margin``; pattern and power benches.
+   * - C22a
+     - The macro's layout plan wired PRE_N to the columns' Metal3 line at
+       y = 27.09 um and SAE to 28.07 um. The drawn column has SAE at
+       27.09 um and PRE_N at 28.07 um, so the precharge would drive the
+       sense amplifiers' tails and SAE the precharge gates.
+     - Serious
+     - The top script takes the heights of the columns' lines from their
+       labelled nets in the column's GDS, not from typed numbers.
+     - lvs of ``signoff/horam_macro.toml``.
+   * - C22b
+     - The plan's 1 um channel between the left blocks and column 0 was to
+       carry three vertical Metal2 lines. At 0.20 um width and 0.21 um space
+       they need 1.02 um, while column 0's nearest Metal2 (a bit line at
+       x = 16.445 um) leaves 0.235 um less.
+     - Serious
+     - The channel's vertical wires are on Metal4, which no block uses, with
+       Metal3 stubs into the columns' lines.
+     - drc of ``signoff/horam_macro.toml``.
+   * - C22c
+     - PD reached only the columns' PD line in the plan. Nothing joined it to
+       the header's gate or to the decoder's 16 word-line clamps, and its
+       Metal3 path crossed the timing block.
+     - Serious
+     - PD is a Metal4 spine at the left edge from the header strip to the
+       decoder's rows, with stubs to the header's gate line, the decoder's
+       PD line and the columns' PD line.
+     - lvs of ``signoff/horam_macro.toml``.
+   * - C22d
+     - The plan stated no thick-oxide or well keep-outs at block edges.
+       Column 0's ThickGateOx stripe starts at its edge, so decoder active
+       closer than 0.27 um (TGO.b) fails, and the header's ThickGateOx and
+       N-well must end 0.86 um below the columns' Q-clamp islands (TGO.e)
+       and clear of their substrate ties (NW.f).
+     - Minor
+     - The plan gives each keep-out in the decoder's and the header's rows
+       of its placement table.
+     - drc of ``signoff/horam_macro.toml``.
+   * - C22e
+     - The row driver's pMOS was netlisted as 2.5 um in two fingers. Two
+       mirrored rows with 1.25 um fingers need 3.96 um, more than the 3.5 um
+       of a row pair, and the kit's netgen set-up drops ng, so LVS would not
+       see a layout drawn with other fingers while the simulated schematic
+       kept two.
+     - Minor
+     - The driver pMOS is four fingers of 0.625 um in the schematic and in
+       the layout.
+     - lvs of ``signoff/horam_decoder.toml``; the decoder's delay row.
+   * - C23
+     - Once the header is simulated from its layout, the planted header
+       fault, which patched only the schematic, no longer moves standby, and
+       the macro's configuration, which has no LVS, misses it.
+     - Serious
+     - The fault is the designer's slip in both views: the switch copied
+       from a thin-oxide pMOS in ``cells/horam_header.spice`` and in
+       ``layout/horam_header.py``, with ``make -B layout`` as its build. The
+       patched copy stays DRC- and LVS-clean, so standby alone catches it
+       (463.6 nA at fast, 85 C, against 63.8 nA).
+     - faults check of ``signoff/horam.toml``, fault
+       ``header_thin_oxide``.
+   * - C24
+     - The decoder is not a leaf. Drawn as one block with its predecoders
+       and rows, it had no listed cell to carry its layout, so it would stay
+       schematic while its estimated predecode wires were removed.
+     - Serious
+     - ``horam_decoder`` is listed in ``signoff/horam.toml`` with its layout
+       and parasitics "c", as the column is, and its children stay listed as
+       schematics for the model's block runs. The macro decks no longer
+       include the decoder's schematic, and the top keeps its own estimated
+       wires until it is listed with its own layout.
+     - the sign-off's notes, which name no drawn block as simulated from
+       its SPICE netlist (access bench at slow).
+   * - C25
+     - The timing block has no word-line port, so a word-line margin on the
+       block alone can only be WLEN's, which falls earlier by the decoder's
+       delay. The header's drop needs an active current that was measured
+       only at typical, and extraction gives no strap resistance.
+     - Serious
+     - The timing block's row holds WLEN falling 1.5 ns before CLK falls
+       (1 ns plus the decoder's 0.5 ns), and the word-line margin itself is
+       the project row ``wl_margin`` of the macro's access bench. The
+       header's row runs the extracted header under a repeating current
+       taken from a run of the power deck at slow (120 uA mean, 0.59 mA
+       peak), and the straps' resistive drop is estimated apart from their
+       squares and vias (about 0.3 mV of mean drop, ``doc/layout.rst``).
+     - ``signoff/horam_timing.toml`` (row ``wlen_margin``),
+       ``signoff/horam_header.toml`` (row ``vddp_drop``), access bench.
+   * - C26
+     - An asynchronous reset of the data path, offered as a fix for C19,
+       moves A, D and WE while CLK is high, which R11 forbids: during a write
+       another row can get a partial pulse.
+     - Serious
+     - The reset stays as R11 sets it: mem_pd and mem_cs at once, the data
+       path at the next falling edge.
+     - reset test, row ``controller_reset``.
 
 Results of the covering runs
 ----------------------------
@@ -341,3 +528,10 @@ current of the hv access device at ss, 1.08 V, 0 C, read disturb at fs,
 1.32 V, 85 C, write at the slow corner, hold of Q after the capture edge at
 the fast corner, delay-line tracking, active power, and the header's
 off-leakage and IR drop.
+
+The reader of the macro's layout plan also worked these cases and found them
+sound: the word line's Metal3 from the driver to column 15 (about 36 ohm,
+adding about 1 ps to the driver's 0.1 ns), the header's mean drop on VDDP at
+100 MHz (12 to 20 mV from the switch's on-resistance at 150 uA, under the
+30 mV budget), the latch-up tie distance of the decoder's farthest nMOS, the
+row driver's width, and the plan's area.

@@ -236,3 +236,59 @@ ground. The deck took any negative value for the sentinel of a failed
 measure. The sentinel is now -1000 V and only a value below -1 V counts as
 not measured.
 
+
+Drawn wiring slowed the delay line
+----------------------------------
+
+With SAE moved to d4 of a line of 0.5 um stages, the first drawn timing block
+gave 312 and 329 mV of split at SAE at slow, 0 and 85 C, against the 150 to
+250 mV aimed for, because its drawn wiring stretched CLK to SAE from 1.48 ns
+(schematic) to 1.97 ns (extracted, ``benches/timing_wlen.sp`` at slow). The
+stage length was then set on the drawn block: 0.35 um gave 108 mV, 0.42 um
+168 mV and 0.45 um 194 mV, which was kept (access bench at slow, 0 C, every
+drawn block extracted).
+
+Decoder word line late through the predecode wires
+--------------------------------------------------
+
+The first drawn decoder took 0.72 ns from WLEN to the selected word line at
+slow, 0 C (``signoff sim signoff/horam_decoder.toml decoder_delay``), against
+its 0.5 ns budget. The predecode lines carry 16 to 31 fF against the
+schematic's 6 fF estimate, mostly coupling between eight Metal2 lines at a
+0.25 um space, and the predecoders' 1 um output inverters lifted them in
+about 0.2 ns. Wider spacing brought it to 0.665 ns. The decoder then grew
+6 um to the left, into space that the timing block's width leaves free: the
+output inverters went to 4.2 um pMOS, the NAND3s and the row NAND2s to two
+nMOS stacks, and the delay to 0.488 ns (0.483 ns at 85 C, ``signoff run
+signoff/horam_decoder.toml``). The first passing version ended the word line
+late enough to cut the word-line margin to 0.91 ns at slow, 85 C (limit
+1 ns). A second EN pMOS in each NAND3 brought it back to 1.09 ns.
+
+Model header run found no switch in the extracted header
+--------------------------------------------------------
+
+Once the header was simulated from its layout, the model's header block run
+stopped with "no such device n.xheader.xsw", because the extraction splits
+the switch into 40 fingers with their own names. The block run now takes the
+header's schematic, which the bench copies under the name
+horam_header_schematic beside the extracted netlist, and the macro's standby
+deck keeps the extracted header.
+
+Top wires shorted WLEN to VSS
+-----------------------------
+
+The first macro placed the decoder's VSS stub along the decoder's lower edge,
+where the decoder's own WLEN line runs on Metal3, and LVS of the whole macro
+found WLEN and VSS as one net. The decoder's VSS now goes down a Metal4 riser
+in the channel to column 0's VSS line. The same run found the timing block's
+and the decoder's substrate-tie rows 0.19 um apart at their common edge
+(pSD.b), which the top now fills with pSD.
+
+Header drawn for another column origin
+--------------------------------------
+
+The header strip aligns its devices between each column's D and Q tracks.
+Drawn for columns at x = 16 um while the macro placed them at 23.5 um, its
+Metal2 sat beside 31 of the tracks (M2.b) and the D pins shorted to VDD in
+LVS. The top now places the header by the column origin that the header
+script names.

@@ -5,10 +5,11 @@ Horam's Python model (``horam/model.py``) gives the macro's standby current
 against corner, supply and temperature, the probability that a read returns a
 wrong bit against supply, and the cell's hold margin and data-retention
 voltage. The standby part is fitted at each corner to block runs that the
-model bench (``horam/model_bench.py``) makes itself, and the bench compares it
-with the transistors of the whole macro on one figure, ``standby_error_pct``.
-The specification's row ``model_standby`` holds that figure at 20% or less
-at every corner.
+model bench (``horam/model_bench.py``) makes itself, with the corner's own
+supply and temperature left out of the fit. The bench then compares the
+model's prediction at that point with the transistors of the whole macro on
+one figure, ``standby_error_pct``. The specification's row ``model_standby``
+holds that figure at 20% or less at every corner.
 
 Every figure below names where it comes from: the model, the schematic cells
 (block runs and mismatch benches), or the whole macro with the extracted
@@ -80,8 +81,8 @@ Block runs
 ~~~~~~~~~~
 
 The bench simulates three decks of ``benches/model/`` at the corner's
-process, each at 0, 27, 55 and 85 C and at 0.9, 1.08, 1.2 and 1.32 V (the
-corner's own supply and temperature are among them):
+process, each at 0, 27, 40, 55, 70 and 85 C and at 0.9, 1.08, 1.15, 1.2 and
+1.32 V:
 
 .. list-table::
    :header-rows: 1
@@ -116,10 +117,74 @@ unless the paths add up to the supply current within 3%. They agreed within
 loses its state, a point that is missing, a line that does not parse or any
 ngspice error fails the bench.
 
+Fit and prediction
+~~~~~~~~~~~~~~~~~~
+
 Each term is fitted on its own by linear least squares on the log of its
 current (``numpy.linalg.lstsq``), one column of the design matrix a
-parameter. The rms error of the fitted currents is 3.9% or less for every
-term at every corner.
+parameter. The fit grid is 0, 27, 55 and 85 C by 0.9, 1.08, 1.2 and 1.32 V,
+less the corner's own point, which every corner has on that grid. Every term
+is therefore fitted on 15 points and never sees the point at which the model
+is compared with the transistors. The rms error of the fitted currents is
+3.7% or less for every term at typical and fast.
+
+The bench predicts every term at the 15 block-run points that no fit saw:
+the corner's own point and the 14 points at 40 or 70 C or at 1.15 V. It
+prints each term's worst error over those points, and at each point the
+macro's standby summed from the block runs (over the paths that the model
+carries) against the model. ``block_error_pct`` is the worst of those
+points. A term that predicts its held-out runs to worse than 20% would need
+a better physical form, not a different grid. None does:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Term, worst error over the held-out block runs
+     - typical
+     - fast
+   * - Cell: off stack
+     - 5.02% (1.32 V, 40 C)
+     - 4.82% (0.9 V, 40 C)
+   * - Cell: off pull-up
+     - 2.16% (1.32 V, 40 C)
+     - 2.20% (1.32 V, 0 C)
+   * - Cell: access device
+     - 5.28% (1.32 V, 40 C)
+     - 5.27% (1.32 V, 0 C)
+   * - Cell: gate tunnelling
+     - 1.49% (1.2 V, 27 C)
+     - 1.60% (1.2 V, 40 C)
+   * - Cell: junctions
+     - 2.12% (0.9 V, 70 C)
+     - 1.80% (1.15 V, 55 C)
+   * - Header: switch
+     - 2.87% (1.32 V, 40 C)
+     - 2.81% (0.9 V, 40 C)
+   * - Header: junction
+     - 0.81% (0.9 V, 70 C)
+     - 0.83% (1.32 V, 0 C)
+   * - Column periphery, VDDP load
+     - 4.36% (0.9 V, 40 C)
+     - 3.61% (0.9 V, 40 C)
+   * - Decoder and timing, VDDP load
+     - 4.55% (1.32 V, 40 C)
+     - 3.83% (0.9 V, 40 C)
+   * - PD pin, gate tunnelling
+     - 1.18% (1.2 V, 40 C)
+     - 1.36% (1.32 V, 0 C)
+   * - Macro from the block runs, worst point (``block_error_pct``)
+     - 2.91% (0.9 V, 40 C)
+     - 3.59% (0.9 V, 40 C)
+   * - Macro from the block runs, corner's own point
+     - 0.50% (1.2 V, 27 C)
+     - 0.17% (1.32 V, 0 C)
+
+The cell's two stored states give the same figures, since the cell has no
+mismatch here. The runs are ``signoff sim signoff/horam.toml model --corner
+typical`` and ``--corner fast`` on the working tree after commit f9d796c
+(model, schematic cells). The other three corners print the same lines in
+their sign-off runs.
 
 The macro's transistors are simulated by the unchanged ``benches/standby.sp``
 at the corner, composed as signoff composes a deck: the signoff header and
@@ -130,11 +195,10 @@ At fast, 1.32 V, 85 C it gives 63.872 nA, the sign-off run's standby figure.
 Results at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Runs: ``signoff sim CONFIG model --corner CORNER -j 1``, with CONFIG a copy
-of ``signoff/horam.toml`` that holds the model bench, its row
-``model_standby_fast`` and its fault as they stand in that file now. Standby
-is VDD and every input pin. CPU time is the bench's own, block runs and
-standby deck.
+Runs: ``signoff sim signoff/horam.toml model --corner CORNER -j 1`` on the
+working tree after commit f9d796c, with the prediction (the fit without the
+corner's point). Standby is VDD and every input pin. CPU time is the bench's
+own, block runs and standby deck.
 
 .. list-table::
    :header-rows: 1
@@ -148,38 +212,24 @@ standby deck.
      - CPU time
    * - typical
      - tt, 1.2 V, 27 C
-     - 1.5904
-     - 1.5094
-     - 5.36%
-     - 289 s
-   * - slow
-     - ss, 1.08 V, 0 C
-     - 0.14505
-     - 0.13483
-     - 7.58%
-     - 297 s
+     - 1.5891
+     - 1.5095
+     - 5.27%
+     - 407 s
    * - fast
      - ff, 1.32 V, 0 C
-     - 7.3932
+     - 7.3982
      - 6.9727
-     - 6.03%
-     - 300 s
-   * - sf
-     - sf, 1.08 V, 85 C
-     - 7.4682
-     - 7.5597
-     - 1.21%
-     - 296 s
-   * - fs
-     - fs, 1.32 V, 85 C
-     - 19.535
-     - 19.364
-     - 0.88%
-     - 282 s
+     - 6.10%
+     - 435 s
 
-Every corner meets the 20% limit, and the release run (``signoff run
-signoff/horam.toml --release`` on commit e0b7653) gave the same five errors.
-The block runs take 11 to 15 s of each run and the standby deck the rest. The model reads high by 5 to 8% wherever
+The prediction meets the 20% limit at both corners. The fit through the
+corner's own point, which the release run (``signoff run signoff/horam.toml
+--release`` on commit e0b7653) judged, gave 5.36% at typical and 6.03% at
+fast, so leaving the point out moved the error by less than 0.1%. That run
+gave 7.58% at slow, 1.21% at sf and 0.88% at fs, and these three corners were
+not run again with the prediction. The block runs take about 35 s of each
+run and the standby deck the rest. The model reads high by 5 to 8% wherever
 the gate current dominates. The cause is the kit's ``pre_layout`` switch: the
 schematic cell's devices take the default 1, while the extracted column's
 devices carry 0, which shortens the lv gate-to-drain overlap by 9 nm and so
@@ -191,7 +241,8 @@ where the subthreshold paths dominate, the error is 0.4 to 1.2%, and 4.5% at
 slow, where the gate current keeps a large share.
 
 Main parameters of the cell storing 1 (the cell storing 0 gives the same
-figures, since the cell has no mismatch here), from the same runs:
+figures). The typical and fast rows come from the prediction runs above, and
+the other three from the release run's fit through the corner's own point:
 
 .. list-table::
    :header-rows: 1
@@ -206,12 +257,12 @@ figures, since the cell has no mismatch here), from the same runs:
      - :math:`\beta`
      - :math:`\gamma`
    * - typical
-     - 0.98 pA
-     - 0.0039
+     - 0.99 pA
+     - 0.0041
      - 0.388 V
-     - 4.72 pA
-     - 4.12
-     - 2.39 /V
+     - 4.71 pA
+     - 4.04
+     - 2.46 /V
      - 0.0068 /K
    * - slow
      - 0.028 pA
@@ -223,11 +274,11 @@ figures, since the cell has no mismatch here), from the same runs:
      - 0.0060 /K
    * - fast
      - 10.3 pA
-     - 0.0039
+     - 0.0033
      - 0.330 V
-     - 15.5 pA
-     - 3.50
-     - 2.64 /V
+     - 15.6 pA
+     - 3.46
+     - 2.68 /V
      - 0.0078 /K
    * - sf
      - 0.18 pA
@@ -258,6 +309,9 @@ Standby against temperature
 corner (``signoff sim benches/model_sweeps.toml model --corner CORNER --at
 temp=0,27,55,85``). The lines are the model, the points the extracted-column
 standby deck. The table is ``doc/model_results/standby_temperature.csv``.
+The sweeps below ran with the fit through each compared point, before the
+prediction, and were not run again. At typical and fast the prediction moved
+the error at the corner's own point by less than 0.1%.
 
 .. image:: plots/model_standby.png
 
@@ -460,23 +514,22 @@ so the fault reruns one model bench.
      - Transistors (nA)
      - Error
    * - Clean
-     - 7.3932
+     - 7.3982
      - 6.9727
-     - 6.03%
+     - 6.10%
    * - Patched
-     - 7.3932
-     - 19.450
-     - 61.99%
+     - 7.3982
+     - 21.070
+     - 64.89%
 
-The clean run is the fast row above. The patched run is ``signoff sim CONFIG
-model --corner fast`` in a copy of the tree with the patch applied by
-``patch -p1``, 299 s of CPU. The fault's own run under ``signoff run CONFIG
---only faults`` gave the same 61.99% on its patched copy, where
-``model_standby_fast`` missed its limit. That command then starts a clean run
-of the whole specification, which was stopped, since CI makes that run
-anyway.
-The patched decoder also raises VDDP in power-down from 0.05 to 1.04 mV, and
-the address pins then carry 0.16 nA out of the macro.
+Both runs are the prediction. The clean run is the fast row above. The
+patched run is ``signoff sim signoff/horam.toml model --corner fast`` in a
+copy of the same working tree with the patch applied by ``patch -p1``, 445 s
+of CPU, where ``model_standby_fast`` missed its limit. With the fit through
+the corner's point, the fault's own run under ``signoff run CONFIG --only
+faults`` on commit e0b7653 gave 61.99%. The patched decoder also raises VDDP
+in power-down from 0.05 to 1.04 mV, and the input pins then carry 0.31 nA
+into the macro against 0.48 nA clean.
 
 Sweep runs
 ----------
@@ -524,9 +577,15 @@ What was not run
   simulated.
 - The model is fitted between 0.9 and 1.32 V and 0 and 85 C, and is not
   used outside that range. The transistor standby was run only at each
-  corner's own supply.
+  corner's own supply and temperature, so off the grid the model is compared
+  with the block runs alone.
 - Gate-induced drain leakage is counted in the block runs but not modelled.
 - The offset sigma and the bit-line split were run at the slow corner only.
+  The offset sweeps ran with 50 fF on SAE, before the offset bench took the
+  drawn 250 fF. At slow, 1.08 V the drawn load gives a sigma of 10.89 mV
+  against 11.46 mV (``signoff sim signoff/horam.toml sa_offset --corner slow
+  --samples 30``, schematic amplifier), so the sweep's offsets read slightly
+  high.
 - The access bench ran at slow and 0 C only. The other corners and 85 C
   were not run against supply.
 - The hold margin was not run below 0.2 V, so "below 0.2 V" is a bound.

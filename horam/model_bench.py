@@ -21,6 +21,9 @@ BLOCK_DECKS = {
 STANDBY_DECK = "benches/standby.sp"
 FIT_TEMPERATURES = (0, 27, 55, 85)
 FIT_SUPPLIES = (0.9, 1.08, 1.2, 1.32)
+# block runs off the fit grid, where the model must predict
+CHECK_TEMPERATURES = (40, 70)
+CHECK_SUPPLIES = (1.15,)
 PERIPHERY_VDDP = 1e-3
 CURVE_TEMPERATURES = tuple(range(0, 90, 5))
 
@@ -85,8 +88,20 @@ def environment():
 
 
 def grid(values, extra):
-    """The fit points, with the corner's own point added."""
+    """The points of the block runs, with the corner's own point added."""
     return sorted(set(values) | {extra})
+
+
+def member(values, choices):
+    values = np.asarray(values, dtype=float)
+    return np.any(np.isclose(values[:, None], np.asarray(choices, dtype=float)[None, :]), axis=1)
+
+
+def fit_mask(rows, corner):
+    """Rows on the fit grid less the corner's own point, which the fit must predict."""
+    on_grid = member(rows["supply"], FIT_SUPPLIES) & member(rows["celsius"], FIT_TEMPERATURES)
+    compared = np.isclose(rows["supply"], corner[0]) & np.isclose(rows["celsius"], corner[1])
+    return on_grid & ~compared
 
 
 def spice_list(values):
@@ -95,12 +110,26 @@ def spice_list(values):
 
 # decks and ngspice
 
+def schematic_copy(root, cell, folder):
+    """The cell's schematic under the name CELL_schematic, beside a netlist that may hold its layout."""
+    with open(os.path.join(root, "cells", f"{cell}.spice")) as handle:
+        text = handle.read()
+    renamed = re.sub(rf"^(\.subckt\s+){cell}\b", rf"\g<1>{cell}_schematic", text, flags=re.IGNORECASE | re.MULTILINE)
+    if renamed == text:
+        raise BenchError(f"cells/{cell}.spice defines no subcircuit {cell}")
+    path = os.path.join(folder, f"{cell}_schematic.spice")
+    with open(path, "w") as handle:
+        handle.write(renamed)
+    return path
+
+
 def write_block_deck(name, env, root, temperatures, supplies):
     with open(os.path.join(root, BLOCK_DECKS[name])) as handle:
         text = handle.read()
     tokens = {
         "$SIGNOFF_HEADER": env["SIGNOFF_HEADER"],
         "$SIGNOFF_NETLIST": env["SIGNOFF_NETLIST"],
+        "$HEADER_SCHEMATIC": schematic_copy(root, "horam_header", env["SIGNOFF_DIR"]),
         "$ROOT": root,
         "$MODEL_TEMPERATURES": spice_list(temperatures),
         "$MODEL_SUPPLIES": spice_list(supplies),
@@ -350,10 +379,11 @@ def periphery_terms(text, temperatures, supplies):
 
 # fit
 
-def fit_block(name, rows, forms):
+def fit_block(name, rows, forms, corner):
+    mask = fit_mask(rows, corner)
     terms = {}
     for term_name, form in forms.items():
-        terms[term_name] = form.fit(rows["supply"], rows["celsius"], rows[term_name])
+        terms[term_name] = form.fit(rows["supply"][mask], rows["celsius"][mask], rows[term_name][mask])
     return model.Block(name, terms)
 
 
@@ -363,7 +393,7 @@ def report_fit(block):
         print(f"model: {block.name} {term_name} ({term.name}): {values}; rms error {100 * term.residual:.1f}%")
 
 
-def fit_macro(cells, header, periphery):
+def fit_macro(cells, header, periphery, corner):
     for form in (model.Subthreshold, model.GateTunnelling, model.Junction, model.Conductance):
         print(f"model: {form.name} term, {form.equation}")
     cell_forms = {
@@ -373,15 +403,85 @@ def fit_macro(cells, header, periphery):
         "gate": model.GateTunnelling,
         "junction": model.Junction,
     }
-    cell_one = fit_block("cell storing 1", cells[1], cell_forms)
-    cell_zero = fit_block("cell storing 0", cells[0], cell_forms)
-    header_block = fit_block("header", header, {"subthreshold": model.Subthreshold, "junction": model.Junction})
-    slice_block = fit_block("column periphery", periphery["column"], {"vddp_load": model.Conductance})
-    control_block = fit_block("decoder and timing", periphery["control"], {"vddp_load": model.Conductance})
-    pd_block = fit_block("PD pin", periphery["pd"], {"gate": model.GateTunnelling})
+    cell_one = fit_block("cell storing 1", cells[1], cell_forms, corner)
+    cell_zero = fit_block("cell storing 0", cells[0], cell_forms, corner)
+    header_block = fit_block("header", header, {"subthreshold": model.Subthreshold, "junction": model.Junction},
+                             corner)
+    slice_block = fit_block("column periphery", periphery["column"], {"vddp_load": model.Conductance}, corner)
+    control_block = fit_block("decoder and timing", periphery["control"], {"vddp_load": model.Conductance},
+                              corner)
+    pd_block = fit_block("PD pin", periphery["pd"], {"gate": model.GateTunnelling}, corner)
     for block in (cell_one, cell_zero, header_block, slice_block, control_block, pd_block):
         report_fit(block)
     return model.Macro(cell_one, cell_zero, header_block, slice_block, control_block, pd_block)
+
+
+# prediction
+
+def held_out(rows, corner):
+    """Indices of the rows that no fit saw."""
+    return np.nonzero(~fit_mask(rows, corner))[0]
+
+
+def term_errors(block, rows, corner):
+    """Worst error of each term's prediction over the rows left out of its fit: {term: (percent, supply, celsius)}."""
+    worst = {}
+    for index in held_out(rows, corner):
+        supply, celsius = rows["supply"][index], rows["celsius"][index]
+        for term_name, term in block.terms.items():
+            error = model.error_percent(term.current(supply, celsius), rows[term_name][index])
+            if term_name not in worst or error > worst[term_name][0]:
+                worst[term_name] = (error, supply, celsius)
+    return worst
+
+
+def row_lookup(rows, names):
+    """{(supply, celsius): sum of the named terms} of a block's runs."""
+    return {(float(supply), float(celsius)): float(sum(rows[name][index] for name in names))
+            for index, (supply, celsius) in enumerate(zip(rows["supply"], rows["celsius"]))}
+
+
+def block_standby(cells, header, periphery, point):
+    """The macro's standby summed from the block runs at one point, over the paths the model carries."""
+    cell_paths = ("stack", "pull_up", "access", "gate", "junction")
+    one = row_lookup(cells[1], cell_paths)
+    zero = row_lookup(cells[0], cell_paths)
+    switch = row_lookup(header, ("subthreshold", "junction"))
+    pd = row_lookup(periphery["pd"], ("gate",))
+    for table, label in ((one, "cell storing 1"), (zero, "cell storing 0"), (switch, "header"), (pd, "PD pin")):
+        if point not in table:
+            raise BenchError(f"{label}: no block run at {point[0]:g} V, {point[1]:g} C")
+    return (model.STORED_ONES * one[point] + (model.CELLS - model.STORED_ONES) * zero[point]
+            + switch[point] + pd[point])
+
+
+def check_points(cells, corner):
+    """The points of the block runs that no fit saw, the corner's own first."""
+    rows = cells[1]
+    points = [(float(rows["supply"][index]), float(rows["celsius"][index])) for index in held_out(rows, corner)]
+    return sorted(set(points), key=lambda point: (point != corner, point))
+
+
+def report_prediction(macro, cells, header, periphery, corner):
+    """Print each term's worst held-out error and the macro's error at each held-out point; return the worst point's."""
+    blocks = ((macro.cell_one, cells[1]), (macro.cell_zero, cells[0]), (macro.header, header),
+              (macro.slice_conductance, periphery["column"]), (macro.control_conductance, periphery["control"]),
+              (macro.pd_gate, periphery["pd"]))
+    for block, rows in blocks:
+        for term_name, (error, supply, celsius) in term_errors(block, rows, corner).items():
+            print(f"model: {block.name} {term_name} predicts the held-out block runs within {error:.2f}% "
+                  f"(worst at {supply:g} V, {celsius:g} C)")
+
+    worst = 0.0
+    for point in check_points(cells, corner):
+        predicted = macro.standby(*point)["total_A"]
+        simulated = block_standby(cells, header, periphery, point)
+        error = model.error_percent(predicted, simulated)
+        label = "corner point, left out of the fit" if point == corner else "off the grid"
+        print(f"model: {point[0]:g} V, {point[1]:g} C ({label}): model {predicted * 1e9:.5g} nA, "
+              f"block runs {simulated * 1e9:.5g} nA, error {error:.2f}%")
+        worst = max(worst, error)
+    return worst
 
 
 # transistors
@@ -440,11 +540,14 @@ def main():
     root = os.getcwd()
     try:
         env = environment()
-        temperatures = grid(FIT_TEMPERATURES, env["celsius"])
-        supplies = grid(FIT_SUPPLIES, env["supply"])
+        corner = (env["supply"], env["celsius"])
+        temperatures = grid(FIT_TEMPERATURES + CHECK_TEMPERATURES, env["celsius"])
+        supplies = grid(FIT_SUPPLIES + CHECK_SUPPLIES, env["supply"])
         folder = env["SIGNOFF_DIR"]
         print(f"model: corner {env['SIGNOFF_CORNER']}, {env['supply']:g} V, {env['celsius']:g} C; "
-              f"fit at {spice_list(supplies)} V and {spice_list(temperatures)} C")
+              f"blocks run at {spice_list(supplies)} V and {spice_list(temperatures)} C; "
+              f"fit at {spice_list(FIT_SUPPLIES)} V and {spice_list(FIT_TEMPERATURES)} C "
+              f"less {env['supply']:g} V, {env['celsius']:g} C")
 
         # simulate the blocks
         texts = {}
@@ -453,11 +556,13 @@ def main():
             texts[name] = run_ngspice(deck, folder)
         block_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-        # fit the blocks and sum the macro
-        macro = fit_macro(cell_terms(texts["cell"], temperatures, supplies),
-                          header_terms(texts["header"], temperatures, supplies),
-                          periphery_terms(texts["periphery"], temperatures, supplies))
-        parts = macro.standby(env["supply"], env["celsius"])
+        # fit the blocks without the corner's point and sum the macro
+        cells = cell_terms(texts["cell"], temperatures, supplies)
+        header = header_terms(texts["header"], temperatures, supplies)
+        periphery = periphery_terms(texts["periphery"], temperatures, supplies)
+        macro = fit_macro(cells, header, periphery, corner)
+        parts = macro.standby(*corner)
+        block_error = report_prediction(macro, cells, header, periphery, corner)
 
         # simulate the macro's transistors
         transistors = standby_figures(run_ngspice(write_standby_deck(env, root), folder))
@@ -480,6 +585,7 @@ def main():
     print(f"i_transistor_vdd_nA = {transistors['i_vdd_nA']:.5g}")
     print(f"i_model_pins_nA = {parts['pins_A'] * 1e9:.5g}")
     print(f"i_transistor_pins_nA = {transistors['i_pins_nA']:.5g}")
+    print(f"block_error_pct = {block_error:.3f}")
     print(f"standby_error_pct = {error:.3f}")
     return 0
 

@@ -1,13 +1,10 @@
 # Horam column layout
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-# layers
-ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+from horam_layout import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TGO, VIA1, VIA2,
+                          Pen, new_layout, rect, square, write)
 
 # cell frame
 HEIGHT = 1.75
@@ -28,16 +25,7 @@ Y_STORE = 0.88
 Y_CROSS = 0.46
 Y_WORD = 0.41
 
-layout = db.Layout()
-layout.dbu = 0.001
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(cell, layer, x, y, half):
-    rect(cell, layer, x - half, y - half, x + half, y + half)
+layout = new_layout()
 
 
 def cell_contact(cell, x, y, pad=(0.13, 0.13)):
@@ -159,8 +147,9 @@ top.insert(db.DCellInstArray(strap.cell_index(), db.DTrans(0, True, 0, STRAP + R
 
 
 # periphery shapes, placed by depth d below the array's lower strap
-def box(layer, x1, d1, x2, d2):
-    top.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), -max(d1, d2), max(x1, x2), -min(d1, d2)))
+pen = Pen(top, sign=-1)
+box, cut, via1, via2, stack = pen.box, pen.cut, pen.via1, pen.via2, pen.stack
+poly_contact, strip, ties = pen.poly_contact, pen.strip, pen.ties
 
 
 def mirror(x, side):
@@ -169,88 +158,6 @@ def mirror(x, side):
 
 def sbox(side, layer, x1, d1, x2, d2):
     box(layer, mirror(x1, side), d1, mirror(x2, side), d2)
-
-
-def cut(x, d):
-    box(CONT, x - 0.08, d - 0.08, x + 0.08, d + 0.08)
-
-
-# Via pads carry their 0.05 um end cover along the wire they sit on: Metal1 and Metal3 run
-# across, Metal2 runs down (V1.c1, V2.c1).
-def via1(x, d, tall=False):
-    box(VIA1, x - 0.095, d - 0.095, x + 0.095, d + 0.095)
-    if tall:
-        box(METAL1, x - 0.105, d - 0.145, x + 0.105, d + 0.145)
-    else:
-        box(METAL1, x - 0.145, d - 0.105, x + 0.145, d + 0.105)
-    box(METAL2, x - 0.1, d - 0.145, x + 0.1, d + 0.145)
-
-
-def via2(x, d):
-    box(VIA2, x - 0.095, d - 0.095, x + 0.095, d + 0.095)
-    box(METAL2, x - 0.1, d - 0.145, x + 0.1, d + 0.145)
-    box(METAL3, x - 0.145, d - 0.1, x + 0.145, d + 0.1)
-
-
-def stack(x, d):
-    """Metal1 to Metal3 at one point, pads large enough on their own (M1.d, M2.d)."""
-    via1(x, d)
-    via2(x, d)
-    box(METAL1, x - 0.15, d - 0.16, x + 0.15, d + 0.16)
-    box(METAL2, x - 0.145, d - 0.25, x + 0.145, d + 0.25)
-
-
-def poly_contact(x, d):
-    box(GATPOLY, x - 0.15, d - 0.15, x + 0.15, d + 0.15)
-    cut(x, d)
-    box(METAL1, x - 0.13, d - 0.13, x + 0.13, d + 0.13)
-
-
-def strip(x, d, width, parts, along="x", p=False):
-    """Active strip from (x, d) with its gates and contacts; returns contact and gate positions along it."""
-    def place(layer, u1, v1, u2, v2):
-        if along == "x":
-            box(layer, x + u1, d + v1, x + u2, d + v2)
-        else:
-            box(layer, x + v1, d + u1, x + v2, d + u2)
-
-    # contacts 0.11 from a gate, 0.07 inside the active ends (Cnt.f, Cnt.c)
-    count = int((width - 0.30) / 0.34 + 1e-6) + 1
-    across = [width / 2 + (k - (count - 1) / 2) * 0.34 for k in range(count)]
-    position, cuts, gates = 0.0, [], []
-    for index, part in enumerate(parts):
-        if part == "c" or isinstance(part, tuple) and part[0] == "c":
-            first, last = index == 0, index == len(parts) - 1
-            length = 0.34 if first or last else 0.38 if part == "c" else part[1]
-            centre = position + (0.15 if first else length - 0.15 if last else 0.19)
-            for v in across:
-                place(CONT, centre - 0.08, v - 0.08, centre + 0.08, v + 0.08)
-            place(METAL1, centre - 0.08, across[0] - 0.13, centre + 0.08, across[-1] + 0.13)
-            cuts.append(centre)
-            position += length
-        elif isinstance(part, tuple):
-            position += part[1]
-        else:
-            place(GATPOLY, position, -0.18, position + part, width + 0.18)
-            gates.append((position, position + part))
-            position += part
-    place(ACTIV, 0, 0, position, width)
-    if p:
-        place(PSD, -0.2, -0.3, position + 0.2, width + 0.3)
-    origin = x if along == "x" else d
-    return [origin + c for c in cuts], [(origin + a, origin + b) for a, b in gates]
-
-
-def ties(x1, x2, d1, d2, p=True):
-    """Tie strip with contacts about 0.5 um apart."""
-    box(ACTIV, x1, d1, x2, d2)
-    if p:
-        box(PSD, x1 - 0.03, d1 - 0.03, x2 + 0.03, d2 + 0.03)
-    count = int((x2 - x1 - 0.30) / 0.5) + 1
-    step = (x2 - x1 - 0.30) / max(count - 1, 1)
-    for k in range(count):
-        cut(x1 + 0.15 + k * step, (d1 + d2) / 2)
-    box(METAL1, x1 - 0.02, (d1 + d2) / 2 - 0.13, x2 + 0.02, (d1 + d2) / 2 + 0.13)
 
 
 # vertical Metal2 tracks in the periphery (x centres, left half)
@@ -602,7 +509,7 @@ box(METAL2, X_Q - 0.1, UPPER, X_Q + 0.1, DEPTH)
 
 # port labels on metal
 def label(layer, text, x, d):
-    top.shapes(layout.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, -d))))
+    pen.label(layer, text, x, d)
 
 
 for name, d in (("WPULSE", 0.755), ("VDDP", 2.94), ("PRE_N", 3.54), ("SAE", 4.52), ("VSS", VSS_N), ("PD", B_N + 0.62)):
@@ -617,9 +524,4 @@ label(METAL2, "Q", X_Q, DEPTH - 0.1)
 
 # move the periphery's lower edge to y = 0
 top.transform(db.DTrans(db.DVector(0, DEPTH)))
-frame = top.dbbox()
-print(f"horam_column: {frame.width():.2f} x {frame.height():.2f} um")
-
-output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/horam_column.gds")
-output.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(output))
+write(layout, top, sys.argv[1] if len(sys.argv) > 1 else "build/gds/horam_column.gds")

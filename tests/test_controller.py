@@ -120,10 +120,12 @@ def test_capture_fault_is_caught(tmp_path):
 
 
 # Each edit is a deliberate test bug in a copy of the controller: ready
-# without reset, and rdata left out of reset.
+# without reset, rdata left out of reset, and mem_cs reset only at the
+# falling edge, so it is unknown between reset and that edge.
 @pytest.mark.parametrize("before, after, unknown", [
     ("assign ready = rst_n & ~sleep;", "assign ready = ~sleep;", 1),
     ("      rdata  <= 16'd0;\n      rvalid <= 1'b0;\n", "      rvalid <= 1'b0;\n", 16),
+    ("always_ff @(negedge clk or negedge rst_n) begin", "always_ff @(negedge clk) begin", 1),
 ])
 def test_reset_faults_are_caught(tmp_path, before, after, unknown):
     copy = project_copy(tmp_path)

@@ -307,6 +307,88 @@ def test_cell_terms_lost_state_fails():
         model_bench.cell_terms(text, (0, 85), (1.08, 1.32))
 
 
+# leave-one-out fit and the held-out points
+def block_rows(terms, temperatures=(0, 27, 40, 55, 70, 85), supplies=(0.9, 1.08, 1.15, 1.2, 1.32)):
+    """Rows of a block's runs on the fit grid and off it, each term from its known form."""
+    celsius, supply = np.meshgrid(temperatures, supplies, indexing="ij")
+    rows = {"supply": supply.ravel().astype(float), "celsius": celsius.ravel().astype(float)}
+    for name, term in terms.items():
+        rows[name] = term.current(rows["supply"], rows["celsius"])
+    return rows
+
+
+def test_fit_mask_leaves_out_the_corner_and_the_checks():
+    rows = block_rows({})
+    mask = model_bench.fit_mask(rows, (1.32, 85))
+    fitted = set(zip(rows["supply"][mask], rows["celsius"][mask]))
+    print(f"{len(fitted)} fit points")
+    assert len(fitted) == 15
+    assert (1.32, 85) not in fitted
+    assert not any(supply == 1.15 or celsius in (40, 70) for supply, celsius in fitted)
+
+
+def test_fit_ignores_the_compared_point():
+    # a corner point ten times off its form moves nothing in the fit
+    truth = model.Subthreshold([math.log(2e-12), 0.012, 0.45], 0.0)
+    rows = block_rows({"stack": truth})
+    corner = (1.08, 0)
+    rows["stack"][(rows["supply"] == 1.08) & (rows["celsius"] == 0)] *= 10
+    block = model_bench.fit_block("cell", rows, {"stack": model.Subthreshold}, corner)
+    assert block.terms["stack"].coefficients == pytest.approx(truth.coefficients, rel=1e-6, abs=1e-9)
+    worst = model_bench.term_errors(block, rows, corner)["stack"]
+    print(f"worst held-out error {worst}")
+    assert worst[0] == pytest.approx(90)
+    assert worst[1:] == (1.08, 0)
+
+
+def known_blocks():
+    cell = {"stack": model.Subthreshold([math.log(2e-12), 0.004, 0.4], 0.0),
+            "pull_up": model.Subthreshold([math.log(1e-13), 0.014, 0.5], 0.0),
+            "access": model.Subthreshold([math.log(1e-14), 0.014, 0.5], 0.0),
+            "gate": model.GateTunnelling([math.log(5e-12), 3.5, 2.5, 0.007], 0.0),
+            "junction": model.Junction([math.log(6e-14), 0.9, 0.02, 0.8], 0.0)}
+    header = {"subthreshold": model.Subthreshold([math.log(1e-10), 0.014, 0.5], 0.0),
+              "junction": model.Junction([math.log(1e-11), 0.9, 0.02, 0.8], 0.0)}
+    cells = {1: block_rows(cell), 0: block_rows(cell)}
+    periphery = {"column": block_rows({"vddp_load": model.Conductance([math.log(1e-9), 0.3], 0.0)}),
+                 "control": block_rows({"vddp_load": model.Conductance([math.log(4e-9), 0.3], 0.0)}),
+                 "pd": block_rows({"gate": model.GateTunnelling([math.log(3e-11), 3.5, 2.5, 0.007], 0.0)})}
+    return cells, block_rows(header), periphery
+
+
+def test_prediction_of_exact_forms(capsys):
+    cells, header, periphery = known_blocks()
+    corner = (1.32, 85)
+    macro = model_bench.fit_macro(cells, header, periphery, corner)
+    worst = model_bench.report_prediction(macro, cells, header, periphery, corner)
+    output = capsys.readouterr().out
+    print(output)
+    assert worst < 1e-6
+    points = [line for line in output.splitlines() if " nA, error " in line]
+    # the corner first, then the 14 points with 40 or 70 C or 1.15 V
+    assert len(points) == 15
+    assert "1.32 V, 85 C (corner point, left out of the fit)" in points[0]
+    assert all("off the grid" in line for line in points[1:])
+
+
+def test_prediction_error_at_an_off_grid_point():
+    cells, header, periphery = known_blocks()
+    corner = (1.2, 27)
+    expected = model_bench.block_standby(cells, header, periphery, (1.15, 40))
+    # the header's run at 1.15 V, 40 C draws 20% of the macro more than its form
+    point = (header["supply"] == 1.15) & (header["celsius"] == 40)
+    header["subthreshold"][point] += 0.2 * expected
+    macro = model_bench.fit_macro(cells, header, periphery, corner)
+    worst = model_bench.report_prediction(macro, cells, header, periphery, corner)
+    assert worst == pytest.approx(100 * 0.2 / 1.2, rel=1e-4)
+
+
+def test_block_standby_without_a_run_fails():
+    cells, header, periphery = known_blocks()
+    with pytest.raises(model_bench.BenchError, match="no block run"):
+        model_bench.block_standby(cells, header, periphery, (1.0, 27))
+
+
 # bench readers on the standby deck
 STANDBY_LOG = """standby: VDDP settles at 0.893601 mV
 i_standby_nA = 63.8724
@@ -413,3 +495,21 @@ def test_sweep_run_without_conditions_fails(tmp_path):
     (tmp_path / "spec" / "rsnm" / "slow_vdd_0.8" / "run.sp").write_text("* run\n")
     with pytest.raises(model_sweeps.SweepError, match="temp"):
         model_sweeps.collect(str(tmp_path), "rsnm", "rsnm_mV")
+
+
+def test_schematic_copy_renames_only_the_cell(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "horam_header.spice").write_text("* header\n.subckt horam_header VDD VDDP PD VSS\nxsw VDDP PD VDD VDD sg13_hv_pmos w=1u l=0.45u\n.ends\n")
+    path = model_bench.schematic_copy(str(tmp_path), "horam_header", str(tmp_path))
+    text = open(path).read()
+    assert ".subckt horam_header_schematic VDD VDDP PD VSS" in text
+    assert "xsw VDDP PD VDD VDD sg13_hv_pmos" in text
+
+
+def test_schematic_copy_needs_the_subcircuit(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "horam_header.spice").write_text("* empty\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.schematic_copy(str(tmp_path), "horam_header", str(tmp_path))

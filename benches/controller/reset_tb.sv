@@ -7,6 +7,8 @@ module reset_tb;
 
   localparam realtime PERIOD = 10.0;
   localparam int WIDTH = 41;
+  // mem_we, mem_a and mem_d reset at the first falling edge, the rest at once
+  localparam logic [WIDTH-1:0] DATA_PATH = {4'b0000, 1'b1, 4'hf, 16'h0000, 16'hffff};
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -27,6 +29,8 @@ module reset_tb;
 
   logic [WIDTH-1:0] outputs;
   bit   [WIDTH-1:0] unknown = '0;
+  bit   [WIDTH-1:0] watched = '0;
+  bit   [WIDTH-1:0] pending;
   bit               armed = 1'b0;
   int               samples = 0;
   integer           rng = 7;
@@ -56,16 +60,24 @@ module reset_tb;
     return $unsigned($random(rng)) % range;
   endfunction
 
-  // Record every output bit that is not 0 or 1
+  // Record every watched output bit that is not 0 or 1
   task automatic sample();
     samples++;
     for (int i = 0; i < WIDTH; i++) begin
-      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !unknown[i]) begin
+      if (watched[i] && outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !unknown[i]) begin
         unknown[i] = 1'b1;
         $display("reset: %s is %b at %0t (rst_n %b)", bit_name(i), outputs[i], $realtime, rst_n);
       end
     end
   endtask
+
+  // Mask of the output bits that are 0 or 1
+  function automatic logic [WIDTH-1:0] outputs_known();
+    logic [WIDTH-1:0] known;
+    for (int i = 0; i < WIDTH; i++)
+      known[i] = (outputs[i] === 1'b0 || outputs[i] === 1'b1);
+    return known;
+  endfunction
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -107,9 +119,23 @@ module reset_tb;
     // Assert reset at power-up with every input unknown
     inputs_unknown();
     #0.5 rst_n = 1'b0;
+
+    // Watch mem_pd, mem_cs and the host side from reset on
+    #0.001;
+    watched = ~DATA_PATH;
+    armed = 1'b1;
+    sample();
+
+    // Watch the data path from the first falling edge on
+    // Reset falls with clk low, so a rising edge comes first.
+    @(posedge clk);
+    #(PERIOD / 2 - 0.1);
+    pending = DATA_PATH & ~outputs_known();
+    $display("reset: %0d of the data path's %0d bits unknown 0.1 ns before the first falling edge",
+             $countones(pending), $countones(DATA_PATH));
     @(negedge clk);
     #0.1;
-    armed = 1'b1;
+    watched = '1;
     sample();
     repeat (4)
       @(posedge clk);

@@ -3,7 +3,6 @@
 * and the model horam_cosim with the host image of its mode.
 
 .include $ROOT/benches/include/horam_host.spice
-.include $ROOT/cells/horam_decoder.spice
 .include $ROOT/cells/horam.spice
 
 * bench clock through its source impedance and a kit driver

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the .ic files of the Horam benches: stored patterns and the decayed periphery."""
+"""Type out the .ic files of the Horam benches: stored patterns and the periphery's start states."""
 
 import sys
 
@@ -37,12 +37,23 @@ def decayed_lines(prefix="xmacro"):
                f" v({node}.xsense_sl)=0 v({node}.xsense_slb)=0")
 
 
+def precharged_lines(prefix="xmacro"):
+    """VDDP and bit lines at VDD, the active state before power-down."""
+    yield "* Horam periphery active and precharged"
+    yield GENERATED
+    yield f".ic v({prefix}.vddp)={{vdd}}"
+    for column in range(BITS):
+        node = f"{prefix}.xcol{column}"
+        yield f".ic v({node}.bl)={{vdd}} v({node}.blb)={{vdd}}"
+
+
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "benches/include"
     files = {
         "checkerboard.ic": pattern_lines(0),
         "checkerboard_inverse.ic": pattern_lines(1),
         "decayed.ic": decayed_lines(),
+        "precharged.ic": precharged_lines(),
     }
     for name, lines in files.items():
         path = f"{folder}/{name}"

@@ -4,14 +4,17 @@ Horam model block: header off
 * supply and temperature is one point: a transient, the mean VDD current over
 * its second half, and the switch's currents at its last time point.
 .include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+* The switch's currents are read by device name, so the block run takes the
+* header's schematic, renamed by the bench. The extraction splits the switch
+* into 40 fingers.
+.include $HEADER_SCHEMATIC
 * pA currents need a current tolerance below the default 1 pA
 .option abstol=1e-16
 
 vvdd vdd 0 {vdd}
 vpd pd 0 {vdd}
 vvddp vddp 0 0
-xheader vdd vddp pd 0 horam_header
+xheader vdd vddp pd 0 horam_header_schematic
 
 .control
 save vvdd#branch

@@ -7,7 +7,6 @@ Horam model block: periphery on the collapsed VDDP
 * the mean of each source's current over the second half of a transient.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/horam_decoder.spice
 * pA currents need a current tolerance below the default 1 pA
 .option abstol=1e-16
 .param vddp=1m

@@ -112,24 +112,29 @@ The picture is written from the built GDS by `layout/plot_column.py`
 
 The project needs the `signoff` command (installed on the build machines,
 `signoff help`). It judges every row of the specification from the benches
-in `benches/` and two configurations. `signoff/horam.toml` (kind models)
-includes the specification's limits in `signoff/horam.limits.toml` and judges
-the macro, with the column simulated from its extracted layout.
-`signoff/horam_column.toml` (kind analog) includes
-`signoff/horam_column.limits.toml` and judges the drawn column alone: zero
-errors in the kit's DRC deck, an LVS match, extraction, and read access on the
-extracted column. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF
-OPEN means that everything that failed stands in `signoff/pending`.
+in `benches/` and six configurations. Only SIGNOFF PASS, its last line, is
+signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
 
-The runs must catch four planted faults, each a patch applied to a copy of
-the project. In `signoff/horam.toml` a header switch copied from a
-thin-oxide pMOS fails standby (457.6 nA), the decoder's supply wired to VDD
-in the top netlist fails the model's row at the fast corner (61.99%, a path
-that the model's block runs never see), and a controller that raises PD on
-the capture edge of a read fails its own testbench (346 failed checks). In
-`signoff/horam_column.toml` a column layout without the thick-oxide stripe
-over the pull-ups fails lvs, with the layout rebuilt by `make -B layout` in
-the copy.
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/horam.toml` | models | Every row of the specification (its limits in `signoff/horam.limits.toml`) and the project's rows, on the macro with the column, decoder, timing block and header each simulated from its own extraction, and the top's own wires from estimates |
+| `signoff/horam_column.toml` | analog | The drawn column: DRC, LVS, extraction, read access on the extracted column (its limit in `signoff/horam_column.limits.toml`) |
+| `signoff/horam_decoder.toml` | analog | The drawn decoder: DRC, LVS, extraction, WLEN to the selected word line into 16 extracted columns |
+| `signoff/horam_timing.toml` | analog | The drawn timing block: DRC, LVS, extraction, WLEN ending at least 1.5 ns before CLK falls |
+| `signoff/horam_header.toml` | analog | The drawn header and decap: DRC, LVS, extraction, the mean drop on VDDP under the active current at slow |
+| `signoff/horam_macro.toml` | analog | The whole macro drawn and extracted in one piece: DRC, LVS, extraction, its LEF, and read access at slow |
+
+The runs must catch five planted faults, each a patch applied to a copy of
+the project. In `signoff/horam.toml` a header switch copied from a thin-oxide
+pMOS, in the schematic and in the layout script alike and with the layout
+rebuilt, fails standby; the decoder's supply wired to VDD in the top netlist
+fails the model's row at the fast corner (a path that the model's block runs
+never see); and a controller that raises PD on the capture edge of a read
+fails its own testbench. In `signoff/horam_column.toml` a column layout
+without the thick-oxide stripe over the pull-ups fails lvs, and in
+`signoff/horam_decoder.toml` a word-line clamp whose gate is drawn onto VSS
+in place of PD fails lvs, each with the layout rebuilt in the copy.
 
 ### Release
 
@@ -151,8 +156,8 @@ run the main jobs:
 ```
 make pattern     # the pattern bench at the typical corner
 make test        # the project's own tests
-make layout      # draws the column into build/gds/horam_column.gds
-make rules       # the project's own LU.b and wide-line space figures
+make layout      # draws every block and the macro into build/gds/, the LEF into build/lef/
+make rules       # the project's own LU.b and wide-line space figures on every drawn block
 make controller  # the controller's own testbench around the macro model
 make reset       # the controller's reset test
 make flow        # the controller through the OpenROAD flow
@@ -164,22 +169,25 @@ d_cosim from `rtl/` and `benches/hosts/`. Every bench target builds the
 layout first, because the benches simulate the extracted column and fail if
 the stored words do not reach its cells. `make bench BENCH=wake
 CORNER=slow` runs any bench at one corner, `make signoff` runs the whole
-sign-off of `signoff/horam.toml` (`CONFIG=signoff/horam_column.toml` for the
-column's), and `make -j 4 -k crossings` runs the crossing runs. Two longer
+sign-off of `signoff/horam.toml` (`CONFIG=signoff/horam_macro.toml` and so on
+for the others), and `make -j 4 -k crossings` runs the crossing runs. Two longer
 jobs run outside CI and write what the documents show: `make model-sweeps`
 (about 180 CPU minutes, without `-j`) runs the model's sweeps into
 `doc/model_results/` and draws its plots, and `make datasheet-plots` (about
 9 CPU minutes) runs the benches behind the datasheet's other plots. `.ci/run`
 is what CI runs on a fresh clone: it installs what is missing, checks that
-the flow's tools are there, calls `make test` and `make rules`, runs both
-sign-offs side by side, and prints `signoff/pending` and its own wall time.
+the flow's tools are there, calls `make test` and `make rules` (which draw
+every block, the macro and its LEF), runs the macro's sign-off on seven
+cores beside the five drawn blocks' configurations one after another on the
+eighth, and prints the CPU time of every configuration and bench,
+`signoff/pending` and its own wall time.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `cells/` | One block a file, hand-written SPICE subcircuits, the top `horam` |
-| `layout/` | The column's layout script, its plot and the project's kit-rule script |
+| `layout/` | One layout script a drawn block (column, decoder, timing, header), their shared layers and helpers, the macro's top script with its LEF writer, the plots and the project's kit-rule script |
 | `rtl/` | The controller `horam_ctrl` |
 | `benches/` | ngspice decks, one for each bench of the configurations, and the wiring-crossing and model-sweep configurations |
 | `benches/hosts/` | The bench host around the controller, run by d_cosim |
@@ -187,7 +195,7 @@ sign-offs side by side, and prints `signoff/pending` and its own wall time.
 | `benches/model/` | The model's block decks |
 | `benches/controller/` | The macro model, the controller's testbench and reset test, and their runner |
 | `flow/` | The controller's OpenROAD flow script, configuration and constraints |
-| `horam/` | The Python model and its bench, and the post scripts of the benches: read and hold SNM, pattern and wake judges, raw reader |
+| `horam/` | The Python model and its bench, the post scripts of the benches (read and hold SNM, pattern and wake judges, raw reader) and the CPU table of a sign-off |
 | `tests/` | pytest tests, the controller sequence testbench, cases and planted faults |
 | `signoff/` | Sign-off configurations, the specification's limits, the pending list |
 | `doc/` | Datasheet, model, controller, layout, crossings, design review and design failures, with the plots and their generators in `doc/plots/` and the model's sweep results in `doc/model_results/` |
@@ -198,9 +206,13 @@ sign-offs side by side, and prints `signoff/pending` and its own wall time.
 |---|---|
 | pattern | The controller writes the checkerboard to all 16 words, powers the macro down for six cycles, wakes it, reads all 16, writes the inverse and reads all 16 again. `horam.pattern` counts read errors, word lines that rise out of turn or not at all, and columns whose bit-line split at SAE is below 90 mV (six times the 15 mV offset sigma). Its power-down is too short to reach the decayed state, which the wake bench covers |
 | wake | Starts from the decayed state by `.ic` (VDDP, bit lines and sense nodes at 0 V, cells at checkerboard), wakes, and reads all 16 words from 15 down to 0 while the address pins hold 0 through the ramp. t_wake runs from PD falling to the last bit of word 15 reaching its value, and is printed only if all 16 words are right. VDD reaches the macro through 10 ohm of grid, and the bench prints the peak VDD current, the charge and the lowest VDD at the pin over the wake cycle |
-| standby | Power-down with the checkerboard kept and the pins at the levels that the controller leaves there (PD high, the rest low). The current into VDD and every input pin, averaged from 9 to 10 us and required to agree within 1% with 8 to 9 us. The clock then runs for 20 cycles, and the charge into CLK on its rising edges gives the cost of a running clock |
+| standby | Power-down with the checkerboard kept and the pins at the levels that the controller leaves there (PD high, the rest low). The current into VDD and every input pin, averaged from 9 to 10 us and required to agree within 1% with 8 to 9 us. The clock then runs for 20 cycles, and the charge into CLK on its rising edges gives the cost of a running clock. At the end all 256 stored bits are checked |
+| retention | Enters power-down from the active state (VDDP and the bit lines at VDD, PD raised through a kit buffer), holds 10 us, in which VDDP falls below 0.1 V at fast, 85 C, and checks all 256 stored bits and the smallest split |
 | access | Reads of words 5, 6 and 5, so every Q bit moves both ways. Clock at the macro pin to the slowest Q bit within 10% of its rail, the margin from the word line falling to CLK falling, and the smallest bit-line split at SAE |
-| power | Alternating write and read at 100 MHz for 20 cycles, mean power into the macro's VDD |
+| power | Alternating write and read at 100 MHz for 20 cycles, mean power into the macro's VDD, with the host's done pin and error pins checked |
+| decoder_delay | The extracted decoder into 16 extracted columns: WLEN to the selected word line, and the number of word lines above VDD/2 (`signoff/horam_decoder.toml`) |
+| timing_wlen | The extracted timing block with its drawn loads: WLEN falling to CLK falling in a read and a write (`signoff/horam_timing.toml`) |
+| header_drop | The extracted header under a repeating current waveform from a run of the power deck at slow: the mean drop on VDDP (`signoff/horam_header.toml`) |
 | rsnm, write_margin | One cell with mismatch, 30 samples a corner |
 | sa_offset | One sense amplifier with mismatch, 30 samples a corner |
 | sense_delay | One sense amplifier between bit lines split by 150 mV through 20 kOhm, SAE to Q, and Q ignoring the full-swing write after each read |
