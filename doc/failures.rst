@@ -292,3 +292,23 @@ Drawn for columns at x = 16 um while the macro placed them at 23.5 um, its
 Metal2 sat beside 31 of the tracks (M2.b) and the D pins shorted to VDD in
 LVS. The top now places the header by the column origin that the header
 script names.
+
+Pattern run stalled at slow with every block extracted
+------------------------------------------------------
+
+Once the decoder, timing block and header were simulated from their
+extractions, the pattern bench at slow stopped with "timestep too small,
+cause unrecorded" about 2.08 ns after a rising CLK edge in one of its reads,
+where SAE is halfway up and the 16 sense latches regenerate. The read at
+which it stopped moved with every change of solver option, and any one block
+back on its schematic hid it, so it was a convergence failure rather than a
+circuit fault. These pattern runs at slow (``signoff sim`` of a copy of
+``signoff/horam.toml`` with other ``[spice] options``) stopped at the time
+given: the options as they were (677.1 ns), without KLU (367.1 ns), with
+gmin 1e-10 (677.1 ns), with abstol 1e-11 and vntol 1e-5 (277.1 ns), with the
+trapezoidal method (257.1 ns), with minbreak 1e-14 (677.1 ns), with the
+header alone on its schematic (607.1 ns), and with reltol 1e-3 (Icarus
+refused the solver's step back, "time reversal"). chgtol 1e-16 ran past the
+bench's 51-minute time-out on a loaded machine. cshunt 1e-17, 10 aF from
+every node to ground, ran through: 0 bit errors, 32 reads and 32 writes, a
+smallest split of 210.3 mV at SAE. ``signoff/horam.toml`` now carries it.
