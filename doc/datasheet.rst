@@ -255,6 +255,10 @@ The runs named in the tables are these:
 
    * - Run
      - Command
+   * - CI
+     - the clean-clone ``.ci/run`` of commit 1ea1083, whose
+       ``signoff run`` of each configuration ended SIGNOFF PASS; the
+       configuration is named where it is not ``signoff/horam.toml``
    * - release
      - ``signoff run signoff/horam.toml --release`` on commit e0b7653, which
        ended SIGNOFF PASS
@@ -267,11 +271,12 @@ The runs named in the tables are these:
        and the controller in Icarus
 
 Every macro bench simulates 16 copies of the extracted column (capacitance
-only) with the schematic decoder, timing and header. The cell and
-sense-amplifier mismatch benches run on the schematic cell and amplifier.
-signoff labels every figure of the macro configuration "on the schematic",
-because the decoder, timing and header stay schematic, so the Source column
-says what was extracted.
+only) with the extracted decoder, timing block and header, and estimates
+only the top's own wires. ``signoff/horam_macro.toml`` extracts the whole
+macro in one piece for read access. The cell and sense-amplifier mismatch
+benches run on the schematic cell and amplifier. signoff labels every figure
+of the macro configuration "on the schematic", because that configuration
+reads no layout of the top, so the Source column says what was extracted.
 
 .. list-table::
    :header-rows: 1
@@ -287,86 +292,104 @@ says what was extracted.
      - 0
      - 0
      - typical
-     - extracted column
-     - release
+     - every block extracted
+     - CI
    * - pattern (bit errors)
      - 0
      - 0
      - every corner
-     - extracted column
-     - release
+     - every block extracted
+     - CI
    * - standby, standby_stretch (nA, VDD and every input pin)
      - at most 200 (stretch 100)
-     - 63.87
+     - 63.84
      - fast, 85 C
-     - extracted column
-     - release
+     - every block extracted
+     - CI
    * - read_access (ns)
      - at most 6
-     - 4.02 (3.69 at 0 C)
+     - 2.99 (2.88 at 0 C)
      - slow, 85 C
-     - extracted column
-     - release, column
+     - every block extracted, top wires estimated
+     - CI
+   * - read_access, whole macro (ns)
+     - at most 6
+     - 3.04 (2.93 at 0 C)
+     - slow, 85 C
+     - fully extracted macro
+     - CI, horam_macro
    * - wake (ns)
      - at most 20
-     - 13.45
+     - 12.60
      - slow
-     - extracted column
-     - release
+     - every block extracted
+     - CI
    * - read_snm (mV, mean minus 3 sigma)
      - at least 40
      - 178.7
      - fs, 1.08 V
      - schematic cell
-     - release
+     - CI
    * - write_margin (mV, mean minus 3 sigma)
      - at least 100
-     - 197.6
+     - 197.4
      - sf, 1.08 V, 0 C
      - schematic cell
-     - release
+     - CI
    * - active_power (uW, write and read alternating at 100 MHz)
      - at most 200
-     - 178.1
+     - 195.2
      - typical
-     - extracted column
-     - release
+     - every block extracted
+     - CI
    * - sense_offset (mV, sigma, project row)
      - at most 15
-     - 11.46
+     - 10.89
      - slow
-     - schematic amplifier
-     - release
+     - schematic amplifier, SAE loaded with 250 fF
+     - CI
    * - bit_line_split (mV, project row)
-     - at least 90
-     - 508.1
+     - at least 150 (stretch at most 250)
+     - 213.1
      - slow, 0 C
-     - extracted column
-     - release
+     - every block extracted
+     - CI
+   * - wl_margin (ns, project row)
+     - at least 1
+     - 1.09
+     - slow, 85 C
+     - every block extracted
+     - CI
+   * - retention (flipped bits, project row)
+     - 0
+     - 0
+     - every corner, 85 C
+     - every block extracted
+     - CI
    * - wake_inrush (mA, project row)
      - at most 6
-     - 3.59
+     - 3.60
      - fast
-     - extracted column
-     - release
+     - every block extracted
+     - CI
    * - sense_time (ns, project row)
      - at most 0.5
-     - 0.433
+     - 0.434
      - slow
      - schematic amplifier, SAE loaded with the drawn wire of 15 columns
-     - release
+     - CI
    * - model_standby (%, model against transistors)
      - at most 20
-     - 7.58 (0.88 to 7.58)
+     - 7.81 (0.49 to 7.81), the prediction with the compared point left out of the fit
      - slow
-     - model; extracted column
-     - release
+     - model; every block extracted
+     - CI
    * - model_standby_fast (%, project row)
      - at most 20
-     - 6.03
+     - 6.13
      - fast
-     - model; extracted column
-     - release
+     - model; every block extracted
+     - CI
    * - controller_bench (failed checks)
      - 0
      - 0

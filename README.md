@@ -28,70 +28,90 @@ sequences access, power-down and wake-up.
 
 ## Results
 
-The column (16 cells, precharge, write driver and sense amplifier) is drawn
-and extracted, and every macro bench simulates 16 copies of the extracted
-column (capacitance only) with the schematic decoder, timing and header:
-hand-written SPICE with estimated wire loads and the kit's PSP models in
-ngspice-45. The cell and sense-amplifier mismatch benches run on the
-schematic cell and amplifier. The Python model (`doc/model.rst`) is fitted
-at each corner to block runs of the schematic cells and compared with the
-macro's standby deck. The controller's figures come from Icarus and from
-its routed and extracted layout (`doc/controller.rst`). "Release" is
-`signoff run signoff/horam.toml --release` on commit e0b7653, which ended
-SIGNOFF PASS, and "column" is `signoff run signoff/horam_column.toml
---release` on the same commit, which ended SIGNOFF PASS. signoff labels
-every figure of the macro configuration "on the schematic" because the
-decoder, timing and header stay schematic, so the Source column below says
-what was extracted.
+Every block of the macro is drawn and extracted (capacitance only): the
+column, the decoder, the timing block and the header, each by its own
+klayout.db script, and the top script places them into one hard macro of
+123.5 x 62.31 um with its GDS and LEF. The macro benches of
+`signoff/horam.toml` simulate 16 copies of the extracted column with the
+extracted decoder, timing block and header, in the kit's PSP models in
+ngspice-45. Only the top's own wires (the Metal4 risers, margin lines and
+straps) come from estimates there, three capacitors of 2.5 fF on PRE_N, SAE
+and WPULSE. `signoff/horam_macro.toml` extracts the whole macro in one
+piece and measures read access on it. The cell and sense-amplifier mismatch
+benches run on the schematic cell and amplifier. The Python model
+(`doc/model.rst`) is fitted at each corner to block runs of the schematic
+cells and predicts the macro's standby deck from a fit that leaves the
+compared point out. The controller's figures come from Icarus and from its
+routed and extracted layout (`doc/controller.rst`). "CI" is the clean-clone
+`.ci/run` of commit 1ea1083, whose six sign-offs are named by their
+configurations below. signoff labels every figure of `signoff/horam.toml`
+"on the schematic" because its kind reads no layout of the top, so the Source
+column says what was extracted.
 
 | Row | Limit | Figure (worst) | Where | Run | Source |
 |---|---|---|---|---|---|
-| pattern_typical, pattern (bit errors) | 0 | 0 | every corner | release | extracted column |
-| standby (nA, at 85 C, VDD and every input pin) | at most 200 (stretch 100) | 63.87 | fast | release | extracted column |
-| read_access (ns) | at most 6 at slow, 0 and 85 C | 3.69 at 0 C, 4.02 at 85 C | slow | release; column | extracted column |
-| wake (ns) | at most 20 | 13.45 (11.69 to 13.45) | slow | release | extracted column |
-| read_snm (mV, mean minus 3 sigma at 1.08 V) | at least 40 | 178.7 | fs | release | schematic cell |
-| write_margin (mV, mean minus 3 sigma at 1.08 V, 0 C) | at least 100 | 197.6 | sf | release | schematic cell |
-| active_power (uW) | at most 200 | 178.1 | typical | release | extracted column |
-| model_standby (%, model against transistors on standby) | at most 20 | 7.58 (0.88 to 7.58) | slow | release | model; extracted column |
-| controller_bench (failed checks) | 0 | 0 | | release | controller RTL |
-| controller_reset (unknown outputs) | 0 | 0 | | release | controller RTL |
-| flow_route (violations after detailed routing) | 0 | 0 | | release | controller layout |
-| flow_slack_slow (ns, worst of setup and hold, 5% derate) | at least 0 | 0.275 (hold) | slow | release | controller layout, extracted |
-| flow_slack_fast (ns, worst of setup and hold, 5% derate) | at least 0 | 0.112 (hold) | fast | release | controller layout, extracted |
-| sense_offset (mV, sigma, project row) | at most 15 | 11.46 | slow | release | schematic amplifier |
-| sense_time (ns, project row) | at most 0.5 | 0.433 | slow | release | schematic amplifier, SAE loaded with the drawn wire of 15 columns |
-| bit_line_split (mV, project row) | at least 90 | 508.1 | slow, 0 C | release | extracted column |
-| wake_inrush (mA, project row) | at most 6 | 3.59 | fast | release | extracted column |
-| model_standby_fast (%, project row) | at most 20 | 6.03 | fast | release | model; extracted column |
-| horam_column area (um2) | | 338.8 (6.25 x 54.21 um) | | column | drawn layout |
+| pattern_typical, pattern (bit errors) | 0 | 0 | every corner | horam | every block extracted, top wires estimated |
+| standby (nA, at 85 C, VDD and every input pin) | at most 200 (stretch 100) | 63.84 | fast | horam | every block extracted |
+| read_access (ns), macro benches | at most 6 at slow, 0 and 85 C | 2.88 at 0 C, 2.99 at 85 C | slow | horam | every block extracted, top wires estimated |
+| read_access (ns), whole macro | at most 6 at slow, 0 and 85 C | 2.93 at 0 C, 3.04 at 85 C | slow | horam_macro | fully extracted macro |
+| read_access (ns), column | at most 6 at slow, 0 and 85 C | 2.43 at 0 C, 2.48 at 85 C | slow | horam_column | extracted column and decoder, schematic timing and header |
+| wake (ns) | at most 20 | 12.60 (11.10 to 12.60) | slow | horam | every block extracted |
+| read_snm (mV, mean minus 3 sigma at 1.08 V) | at least 40 | 178.7 | fs | horam | schematic cell |
+| write_margin (mV, mean minus 3 sigma at 1.08 V, 0 C) | at least 100 | 197.4 | sf | horam | schematic cell |
+| active_power (uW) | at most 200 | 195.2 | typical | horam | every block extracted |
+| model_standby (%, model's prediction against transistors on standby) | at most 20 | 7.81 (0.49 to 7.81) | slow | horam | model; every block extracted |
+| controller_bench (failed checks) | 0 | 0 | | horam | controller RTL |
+| controller_reset (unknown outputs) | 0 | 0 | | horam | controller RTL |
+| flow_route (violations after detailed routing) | 0 | 0 | | horam | controller layout |
+| flow_slack_slow (ns, worst of setup and hold, 5% derate) | at least 0 | 0.275 (hold) | slow | horam | controller layout, extracted |
+| flow_slack_fast (ns, worst of setup and hold, 5% derate) | at least 0 | 0.112 (hold) | fast | horam | controller layout, extracted |
+| sense_offset (mV, sigma, project row) | at most 15 | 10.89 | slow | horam | schematic amplifier, SAE loaded with 250 fF |
+| sense_time (ns, project row) | at most 0.5 | 0.434 | slow | horam | schematic amplifier |
+| sense_q_droop, sense_q_bump (mV, project rows) | at most 108 | 39.5, 42.0 | fast | horam | schematic amplifier |
+| bit_line_split (mV, project row; stretch at most 250) | at least 150 | 213.1 (213.1 to 235.1) | slow, 0 C | horam | every block extracted |
+| wl_margin (ns, word line falling to CLK falling, project row) | at least 1 | 1.09 | slow, 85 C | horam | every block extracted |
+| wake_inrush (mA, project row) | at most 6 | 3.60 | fast | horam | every block extracted |
+| model_standby_fast (%, project row) | at most 20 | 6.13 | fast | horam | model; every block extracted |
+| retention (flipped bits, project row, 85 C; smallest split 1080 mV) | 0 | 0 | every corner | horam | every block extracted |
+| standby_flips (flipped bits, project row) | 0 | 0 | fast, 85 C | horam | every block extracted |
+| word_line_delay (ns, WLEN to word line into 16 columns) | at most 0.5 | 0.488 at 0 C, 0.483 at 85 C | slow | horam_decoder | extracted decoder and columns |
+| wlen_margin (ns, WLEN falling to CLK falling) | at least 1.5 | 1.83 | slow, 85 C | horam_timing | extracted timing block |
+| vddp_drop (mV, mean, header under the active current at slow) | at most 30 | 16.3 | slow | horam_header | extracted header |
+| area (um2) | at most 8,000 (plan) | 7,695 (123.5 x 62.31 um) | | horam_macro | drawn macro |
 
-The model's other results are in `doc/model.rst`, from `make model-sweeps`
+Active power is 195.2 uW at typical against the 200 uW limit, up from
+178.1 uW in the release run. Moving SAE earlier saved about 7 uW, while the
+drawn timing block, decoder and header carry more wire than their schematics
+(power deck at typical on the working tree before commit 5ecbc98, every
+other block extracted: 183.1 uW with the old timing schematic, 176.2 uW with
+the new one, 185.9 uW with the timing block extracted; the decoder's larger
+predecoder drivers came after). The breakdown by block
+through current probes in the top, and a change of design that lowers it,
+are not built yet, and `signoff/pending` lists them.
+
+The model's sweeps are in `doc/model.rst`, from `make model-sweeps` on the
+release commit e0b7653, before SAE moved and the other blocks were drawn
 (model, schematic cell and amplifier, extracted column for the access and
 standby runs): standby within 7.8% of the transistors at 0, 27, 55 and 85 C
-at every corner, a wrong bit in the macro at a probability of 1e-105 or less
-from 1.0 to 1.32 V if the Gaussian tails hold (the macro does not read at
-0.8 and 0.9 V at slow, 0 C), and a data-retention voltage of at most
-0.313 V (fs, 0 C). The datasheet is `doc/datasheet.rst`.
-
-Active power rose from 158.5 uW on the schematic column to 178.1 uW, because
-the drawn SAE, PRE_N and data wires carry more capacitance than their
-estimates (SAE alone is 9.2 fF a column against 12 fF estimated for all 16).
+at every corner, a wrong bit in the macro at a probability of 1.7e-104 or
+less from 1.0 to 1.32 V if the Gaussian tails hold (the largest at fs,
+85 C, 1.32 V; the macro does not read at 0.8 and 0.9 V at slow, 0 C), and a
+data-retention voltage of at most 0.313 V (fs, 0 C). The datasheet is
+`doc/datasheet.rst`.
 
 The benches also print these figures, which no row of the specification
-gates, all from the release run:
+gates, from the CI run's `signoff/horam.toml` unless marked:
 
 | Figure | Range over the corners | Source |
 |---|---|---|
-| Largest number of word lines above VDD/2 at once (pattern) | 1 | extracted column |
-| Smallest bit-line split at SAE (pattern, counted as an error below 90 mV) | 507 mV at slow to 1092 mV at fast (851 mV at typical) | extracted column |
-| Word line falling to CLK falling (access, slow) | 1.69 ns at 0 C, 1.22 ns at 85 C | extracted column |
-| Standby through the input pins (at fast, 85 C) | 0.83 nA, all of it through PD into the word-line clamps | extracted column |
-| Cost of a clock left running in power-down (at fast, 85 C) | 1.27 uA at 100 MHz (12.7 fC a rising edge) | extracted column |
-| Peak word-line voltage during the wake ramp | 45 to 73 mV | extracted column |
-| Peak VDD current at wake, behind 10 ohm of grid | 0.95 mA at slow to 3.59 mA at fast | extracted column |
-| Lowest VDD at the macro pin during the wake ramp | 36 mV below VDD at fast, 9.5 mV at slow | extracted column |
-| VDDP 1 ns before PD falls (wake, decayed start) | -7.9 to 3.0 mV | extracted column |
+| Largest number of word lines above VDD/2 at once (pattern) | 1 | every block extracted |
+| Smallest bit-line split at SAE (pattern, counted as an error below 90 mV) | 210.3 mV at slow to 508.4 mV at fs (354.1 mV at typical) | every block extracted |
+| Word line falling to CLK falling (access, slow) | 1.31 ns at 0 C, 1.09 ns at 85 C | every block extracted |
+| Standby through the input pins (at fast, 85 C) | 0.80 nA, through PD into the word-line clamps | every block extracted |
+| Cost of a clock left running in power-down (at fast, 85 C, release run) | 1.27 uA at 100 MHz (12.7 fC a rising edge) | extracted column |
+| Peak word-line voltage during the wake ramp | 90.7 mV at fast to 181.6 mV at slow, far below the 0.7 V at which the hv access devices conduct | every block extracted |
+| Peak VDD current at wake, behind 10 ohm of grid | 0.94 mA at slow to 3.60 mA at fast | every block extracted |
+| Lowest VDD at the macro pin during the wake ramp | 36 mV below VDD at fast, 9.4 mV at slow | every block extracted |
 
 Each block's shortest bench was also run once at the crossings of the
 specification's supply and temperature ranges, and of the wiring against the
@@ -100,13 +120,35 @@ is in `doc/corners.rst`. The drawn column and its rule figures are described
 in `doc/layout.rst`, the findings of the design reviews in
 `doc/design_review.rst`, and each design failure met in `doc/failures.rst`.
 
-Items not met or not built would be listed in `signoff/pending`, which CI
-prints. It is empty.
+The macro's top wires are estimated in the macro benches of
+`signoff/horam.toml` at 2.5 fF each on PRE_N, SAE and WPULSE. The whole
+macro extracted in one piece carries 4.0, 13.0 and 5.3 fF more on them than
+the timing block's and the 16 columns' own extractions (49.1, 164.6 and
+26.1 fF in all, `signoff extract signoff/horam_macro.toml horam` against the
+blocks' extractions, working tree of commit 1ea1083), so the estimates are
+low by 1.5 to 10.5 fF, 3 to 6% of each net's load. Read access on the whole
+extracted macro, which includes them, is in the table above.
+
+## Area and layout
+
+The macro measures 123.5 x 62.31 um, 7,695 um2 (`signoff/horam_macro.toml`,
+figure horam.area_um2), or 30.1 um2 a bit. The kit's 256 x 8 single-port
+macro measures 236.8 x 74.1 um for 2,048 bits, 8.6 um2 a bit, so Horam
+takes 3.5 times its area per bit. The comparison leaves out what sets the
+two apart: the kit's macro shares its periphery among eight times the bits
+and is drawn with a 6T cell, while Horam has 16 rows, so its per-column
+periphery (23.61 of the column's 54.21 um) weighs on every bit, its cells
+carry thick-oxide pull-ups and access devices and a two-device stack under
+the kit's ordinary logic rules, and it holds a power-down header and decap
+that the kit's macro has no need of. Neither figure counts a placement halo.
+The floorplan and each block's layout are in `doc/layout.rst`.
+
+![The whole macro](doc/horam.png)
 
 ![The drawn column, lower half left and upper half right](doc/horam_column.png)
 
-The picture is written from the built GDS by `layout/plot_column.py`
-(`make column-plot`).
+The pictures are written from the built GDS by `layout/plot_macro.py` and
+`layout/plot_column.py` (`make macro-plot`, `make column-plot`).
 
 ## Sign-off
 
@@ -139,10 +181,11 @@ in place of PD fails lvs, each with the layout rebuilt in the copy.
 ### Release
 
 `signoff run signoff/horam.toml --release` and `signoff run
-signoff/horam_column.toml --release` on commit e0b7653 both ended
-**SIGNOFF PASS**: every row of the specification and every project row met,
-all four planted faults caught, and `signoff/pending` empty. The macro's run
-took 41 min 43 s with seven cores, the column's 3 min 53 s on one.
+signoff/horam_column.toml --release` on commit e0b7653, before the other
+blocks were drawn, both ended **SIGNOFF PASS**. The clean-clone `.ci/run` of
+commit 1ea1083 with an empty HOME ran all six configurations whole; the
+CPU time section below gives its figures. No `--release` run was made of
+this commit.
 
 ## Getting started
 
