@@ -22,7 +22,8 @@ def table(root):
 
         # simulation runs, one folder each under spec/BENCH/
         benches = defaultdict(list)
-        for log in sorted((config / "spec").glob("*/*/run.log")):
+        # a deck's run writes run.log, a command bench's run command.log
+        for log in sorted((config / "spec").glob("*/*/run.log")) + sorted((config / "spec").glob("*/*/command.log")):
             benches[log.parent.parent.name].append(run_seconds(log))
         for bench, seconds in sorted(benches.items()):
             rows.append((config.name, bench, len(seconds), min(seconds), max(seconds), sum(seconds)))

@@ -288,43 +288,64 @@ clock in power-down where you can.
 
 ## CPU time
 
-Each ngspice run uses one thread. The times below are the wall times of each
-run in the release run of commit e0b7653 on the 8-core build machine (the
-macro's configuration on seven cores beside the column's on one), with every
-core busy.
+Each ngspice run uses one thread. `.ci/run` prints the table below at its
+end, by configuration and bench, from the sign-off's run folders (`python3
+-m horam.cpu_table build/signoff`): the wall time of each simulation run from
+its log's creation to its last write, and signoff's own time for the layout
+checks and the planted faults. The figures are those of the clean-clone
+`.ci/run` of commit 1ea1083 with an empty HOME on the 8-core build machine,
+with the macro's configuration on seven cores beside the five drawn blocks'
+configurations on the eighth, every core busy. The command benches (model,
+controller, reset, flow) were added to the table after that run, from the
+same run folders.
 
-| Bench | Runs | Time a run | CPU in all |
-|---|---|---|---|
-| pattern (770 ns, about 2,500 PSP devices and the controller) | 5 corners | 25.3 to 28.4 min (27.4 at typical) | 136 min |
-| wake (215 ns) | 5 corners | 6.8 to 7.9 min | 37 min |
-| model (block runs, then the standby deck) | 5 corners | 5.3 to 5.8 min | 28 min |
-| power (280 ns) | 1 | 9.8 min | 9.8 min |
-| standby (10 us and 20 clock cycles) | 1 | 5.9 min | 5.9 min |
-| access (42 ns) | 2 temperatures | 1.9 min | 3.7 min |
-| sa_offset | 30 samples at 5 corners | 5 to 9 s | 18 min |
-| rsnm, write_margin, sense_delay | 30 samples at 5 corners each, and 5 runs | under 3 s | 5.1 min |
-| flow (OpenROAD on two cores, then OpenSTA at each corner) | 1 | 43 s | about 1.5 min |
-| controller, reset | 1 each | under 1 s | |
-| planted faults: standby, model at fast, controller | 1 each, side by side | 6.6, 5.6 min and under 1 s | 12.2 min |
-| column: drc, lvs, pex, access and its planted fault | 1 | | 3.9 min |
+| Configuration | Bench or check | Runs | Wall a run (min) | CPU in all (min) |
+|---|---|---|---|---|
+| horam | access | 2 | 1.8 to 2.0 | 3.8 |
+| horam | controller | 1 | 0.0 | 0.0 |
+| horam | flow | 1 | 1.1 | 1.1 |
+| horam | model | 5 | 7.8 to 8.1 | 39.8 |
+| horam | pattern | 5 | 28.6 to 32.8 | 154.5 |
+| horam | power | 1 | 10.9 | 10.9 |
+| horam | reset | 1 | 0.0 | 0.0 |
+| horam | retention | 5 | 1.1 to 1.2 | 5.9 |
+| horam | rsnm | 150 | 0.0 to 0.0 | 1.0 |
+| horam | sa_offset | 150 | 0.1 to 0.3 | 23.4 |
+| horam | sense_delay | 5 | 0.1 to 0.1 | 0.3 |
+| horam | standby | 1 | 7.2 | 7.2 |
+| horam | wake | 5 | 8.3 to 9.3 | 44.4 |
+| horam | write_margin | 150 | 0.0 to 0.1 | 5.4 |
+| horam | faults | 1 | 7.1 | 7.1 |
+| horam_column | access | 2 | 1.8 to 1.8 | 3.6 |
+| horam_column | drc | 1 | 3.9 | 3.9 |
+| horam_column | lvs | 1 | 0.0 | 0.0 |
+| horam_column | pex | 1 | 0.0 | 0.0 |
+| horam_column | faults | 1 | 0.1 | 0.1 |
+| horam_decoder | decoder_delay | 2 | 1.2 to 1.3 | 2.5 |
+| horam_decoder | drc | 1 | 2.8 | 2.8 |
+| horam_decoder | lvs | 1 | 0.0 | 0.0 |
+| horam_decoder | pex | 1 | 0.0 | 0.0 |
+| horam_decoder | faults | 1 | 0.1 | 0.1 |
+| horam_header | header_drop | 1 | 0.1 | 0.1 |
+| horam_header | drc | 1 | 0.4 | 0.4 |
+| horam_header | lvs | 1 | 0.0 | 0.0 |
+| horam_header | pex | 1 | 0.0 | 0.0 |
+| horam_macro | access | 2 | 2.2 to 2.3 | 4.5 |
+| horam_macro | drc | 1 | 2.7 | 2.7 |
+| horam_macro | lvs | 1 | 0.1 | 0.1 |
+| horam_macro | pex | 1 | 0.1 | 0.1 |
+| horam_macro | lef | 1 | 0.0 | 0.0 |
+| horam_timing | timing_wlen | 2 | 0.1 to 0.1 | 0.2 |
+| horam_timing | drc | 1 | 0.5 | 0.5 |
+| horam_timing | lvs | 1 | 0.0 | 0.0 |
+| horam_timing | pex | 1 | 0.0 | 0.0 |
+| all | | 510 | | 326.5 |
 
-The pattern runs set the wall time. signoff starts the rows in their order,
-so the five pattern runs take five cores for 27 minutes while the other two
-work through the shorter benches, the power run starts only after 25
-minutes, and the model runs after the patterns. The specification took 35
-minutes and the planted faults 6.6 minutes after it. One extracted pattern
-run at typical took 1,506 s of analysis in an earlier measurement (`signoff
-sim signoff/horam.toml pattern --corner typical` on the working tree after
-4215a19), against 1,507 s on the schematic column, so extraction did not
-lengthen it. The pattern's time-out is twice that, 51 minutes. Looking for
-time in the set-up gave none: a 1 ns print step in place of 200 ps changed
-the power run from 547 s to 526 s of analysis, within the spread of a busy
-machine, and ngspice's `rusage` of the power run put 461 of its 518 s in
-loading the device models, over 29,427 iterations at 7,745 time points with
-1,975 of them rejected (both at typical on the schematic column, the working
-tree after commit 4215a19). The decks already save only the vectors that
-their measures need. A clean-clone run of `.ci/run` on commit 008ce6c with
-an empty HOME took 36 min 31 s: 256 tests passed and both configurations
-ended SIGNOFF PASS (the macro's specification 30 min, its planted faults
-6.3 min after it). One pattern run and a planted fault's rerun after it are
-the floor, so the 30-minute aim is not met.
+The run took 51 min 7 s: 274 tests passed, all six configurations ended
+SIGNOFF PASS, and the five planted faults were caught. The five pattern runs,
+now on every drawn block's extraction and with the 10 aF node shunt, take
+five cores for 29 to 33 minutes and set the wall time; the specification of
+`signoff/horam.toml` took 43 minutes and its three planted faults 7 minutes
+after it, while the drawn blocks' configurations ran one after another on
+the eighth core. The 60-minute bound holds, and the 30-minute aim is not
+met: one pattern run and a planted fault's rerun after it are the floor.
