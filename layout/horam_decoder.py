@@ -60,10 +60,7 @@ def via1(pen, x, v):
 def gate_stack(pen, x, v):
     """Poly contact up to Metal3 at one point."""
     pen.poly_contact(x, v)
-    pen.via1(x, v)
-    pen.box(METAL1, x - 0.145, v - 0.16, x + 0.145, v + 0.16)
-    pen.box(METAL2, x - 0.145, v - 0.25, x + 0.145, v + 0.25)
-    pen.via2(x, v)
+    pen.stack(x, v)
 
 
 def word_stack(pen, x, contact):
