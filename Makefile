@@ -61,9 +61,9 @@ build/gds/%.gds: layout/%.py layout/horam_layout.py
 build/gds/horam.gds: $(filter-out build/gds/horam.gds,$(BLOCK_GDS)) layout/horam_lef.py
 
 # the macro's own benches, with the flat names of the macro extracted in one piece
-build/benches/macro_access.sp: benches/access.sp benches/flatten_names.py
+build/benches/macro_access.sp: benches/access.sp benches/macro_views.py
 	mkdir -p build/benches
-	$(PYTHON) benches/flatten_names.py benches/access.sp $@
+	$(PYTHON) benches/macro_views.py flatten benches/access.sp $@
 
 # the LVS reference of the top: its schematic less the estimated wire
 # capacitors that only the hierarchical macro benches take
@@ -71,7 +71,12 @@ build/lvs/horam.spice: cells/horam.spice
 	mkdir -p build/lvs
 	sed '/^c[a-z]* [A-Z_]* VSS [0-9.]*f$$/d' $< > $@
 
-macro-views: build/benches/macro_access.sp build/lvs/horam.spice
+# the top with an ammeter in each block's supply, for the power bench
+build/benches/horam_probed.spice: cells/horam.spice benches/macro_views.py
+	mkdir -p build/benches
+	$(PYTHON) benches/macro_views.py probe cells/horam.spice $@
+
+macro-views: build/benches/macro_access.sp build/lvs/horam.spice build/benches/horam_probed.spice
 
 rules: layout
 	for gds in $(BLOCK_GDS); do $(LAYOUT_PYTHON) layout/rules.py $$gds || exit 1; done

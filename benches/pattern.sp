@@ -6,6 +6,7 @@ Horam pattern
 
 .model horam_cosim d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/cosim/pattern.vvp"]
+.include $ROOT/cells/horam.spice
 .include $ROOT/benches/include/horam_harness.spice
 .include $ROOT/benches/include/checkerboard_inverse.ic
 .csparam vdd_cs={vdd}

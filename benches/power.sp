@@ -3,10 +3,13 @@ Horam active power
 * same word for 20 cycles at 100 MHz, with the address stepping by 7 and the
 * data changing every write. p_active is the mean power into the macro's VDD
 * over those 20 whole cycles. The kit cells and the host sit on their own
-* supply.
+* supply. The top carries an ammeter in each block's supply
+* (benches/macro_views.py), so the deck also prints the power of each
+* block and the energy of a write and of a read cycle.
 
 .model horam_cosim d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/cosim/power.vvp"]
+.include $ROOT/build/benches/horam_probed.spice
 .include $ROOT/benches/include/horam_harness.spice
 .include $ROOT/benches/include/checkerboard.ic
 .csparam vdd_cs={vdd}
@@ -19,6 +22,9 @@ vvss vss 0 0
 .control
 save xmacro.xcol0.xcell1_q
 save clk cs done err0 err1 err2 err3 err4 err5 err6 err7 vvdd#branch
+save v.xmacro.vprobe_header#branch v.xmacro.vprobe_array#branch
+save v.xmacro.vprobe_timing#branch v.xmacro.vprobe_decoder#branch
+save v.xmacro.vprobe_columns#branch
 * keep the default truncation tolerance, which the host's XSPICE devices
 * would otherwise lower to 1 for the whole circuit
 set xtrtol=7
@@ -83,6 +89,46 @@ let p_active_uW = -iavg*vdd_cs*1e6
 let start_ns = tstart*1e9
 echo "start_ns = $&start_ns"
 echo "p_active_uW = $&p_active_uW"
+
+* power of each block over the same cycles
+foreach block header array timing decoder columns
+  let iblock = 0
+  meas tran iblock avg v.xmacro.vprobe_{$block}#branch from=$&tstart to=$&tstop
+  if iblock = 0
+    echo "error: current into the $block supply not measured"
+    quit 1
+  end
+  let p_block = iblock*vdd_cs*1e6
+  echo "p_{$block}_uW = $&p_block"
+end
+
+* energy of the write cycles and of the read cycles, which alternate from the
+* first access on
+let e_write = 0
+let e_read = 0
+let cycle = 0
+let writing = 1
+while cycle < 20
+  let from = tstart + cycle*10e-9
+  let to = from + 10e-9
+  let icycle = 0
+  meas tran icycle avg vvdd#branch from=$&from to=$&to
+  if icycle = 0
+    echo "error: supply current of cycle $&cycle not measured"
+    quit 1
+  end
+  if writing = 1
+    let e_write = e_write - icycle*vdd_cs*10e-9/10
+  else
+    let e_read = e_read - icycle*vdd_cs*10e-9/10
+  end
+  let writing = 1 - writing
+  let cycle = cycle + 1
+end
+let e_write_pJ = e_write*1e12
+let e_read_pJ = e_read*1e12
+echo "e_write_pJ = $&e_write_pJ"
+echo "e_read_pJ = $&e_read_pJ"
 rusage time
 .endc
 .end

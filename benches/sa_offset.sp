@@ -42,11 +42,14 @@ save v(q)
 * check both ends of the search range
 * A Q that settles a few mV below ground is a real result, so only the
 * sentinel of a failed measure counts as "not measured".
+* A 20 ps largest step moves each sample's offset by under 0.1 mV from a
+* 5 ps one and the sigma by 0.2% (signoff sim sa_offset, typical), in less
+* than half the time.
 foreach end -1 1
   let trial = $end*reach
   alterparam split = $&trial
   reset
-  tran 5p 7n
+  tran 5p 7n 0 20p
   let qend = -1e3
   meas tran qend find v(q) at=6.9n
   if qend < -1
@@ -69,7 +72,7 @@ repeat 13
   set split = $&trial
   alterparam split = $split
   reset
-  tran 5p 7n
+  tran 5p 7n 0 20p
   let qend = -1e3
   meas tran qend find v(q) at=6.9n
   if qend < -1

@@ -69,7 +69,10 @@ end
 save vvdd#branch vipd#branch viclk#branch vics#branch viwe#branch via#branch vid#branch
 save xmacro.vddp
 let tstop = clock_start + 205e-9
-tran 2n $&tstop
+* a 20 ns largest step through the quiet window: against the default, the
+* 2 ns print step, it takes a third of the run time, and every figure moves
+* by 0.2% or less (signoff sim standby, fast, 85 C)
+tran 2n $&tstop 0 20n
 
 * check that the stored words reached the extracted cells
 let ic_q = -1

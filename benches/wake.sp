@@ -8,6 +8,7 @@ Horam wake
 
 .model horam_cosim d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/cosim/wake.vvp"]
+.include $ROOT/cells/horam.spice
 .include $ROOT/benches/include/horam_harness.spice
 .include $ROOT/benches/include/checkerboard.ic
 .include $ROOT/benches/include/decayed.ic

@@ -312,3 +312,28 @@ refused the solver's step back, "time reversal"). chgtol 1e-16 ran past the
 bench's 51-minute time-out on a loaded machine. cshunt 1e-17, 10 aF from
 every node to ground, ran through: 0 bit errors, 32 reads and 32 writes, a
 smallest split of 210.3 mV at SAE. ``signoff/horam.toml`` now carries it.
+
+The stall came back after a 0.01 um change of the decoder's layout (commit
+0187ec9), whose clean-clone CI run failed on it: with cshunt 1e-17 the
+pattern run at slow stopped at 327.085 ns, again 2.08 ns after a rising CLK
+edge in a read. Runs at slow on that layout (``signoff sim`` of copies of
+``signoff/horam.toml``): cshunt 1e-17 with itl4=100 stopped at 327.085 ns,
+cshunt 2e-17 with itl4=100 at 327.091 ns. With ``set ngdebug`` ngspice named
+no node at the stall; its warnings of a NaN stop after ten, and all ten went
+to the first operating-point iterations, so a NaN at the stall is not ruled
+out. A direct run of the same deck saved every node from 326 ns; of those, the
+nodes that moved most in the last accepted step were the 16 latch tails
+falling as SAE rises and the delay line's d5, and the nodes outside the
+rails were the middle nodes of some cells' stacked pull-downs, held near
+-0.19 V, and the sense amplifiers' output-stack nodes, which SAE was lifting
+from -0.22 V. Neither points at one device. Without cshunt the pattern bench
+ran through at slow, both with the options of before it (gear, reltol 1e-4,
+KLU) and with itl4=100 added; the second also ran through at typical, fast,
+sf and fs (0 bit errors at every corner, a smallest split at SAE of
+209.7 mV at slow and 353.6 mV at typical), but not on the decoder layout of
+commit 1ea1083, where it stopped at 677.082 ns. So no option set tried runs
+both layouts, and the cause is not found. ``signoff/horam.toml`` carries the
+set that runs this layout at all five corners (gear, reltol 1e-4, KLU,
+itl4=100), and says that a change of a drawn block needs the pattern bench
+at every corner before it lands: the change in commit 0187ec9 landed after
+the CI run that had passed.

@@ -74,6 +74,19 @@ def to_rail(pen, x, contact):
     pen.box(METAL1, x - 0.08, 0.0, x + 0.08, contact)
 
 
+def driver_gates(pen, gates, top, bar, x_strip):
+    """Joins a driver's gate fingers by a poly bar, contacted left of its strip
+    and taken down to wlb on Metal2. Returns the contact's x."""
+    for a, b in gates:
+        pen.box(GATPOLY, a, top, b, bar + 0.13)
+    x_pad = x_strip - 0.30
+    pen.box(GATPOLY, x_pad, bar, gates[-1][1], bar + 0.13)
+    pen.poly_contact(x_pad, Y_BAR)
+    via1(pen, x_pad, Y_BAR)
+    pen.box(METAL2, x_pad - 0.1, Y_WLB[0], x_pad + 0.1, Y_BAR + 0.145)
+    return x_pad
+
+
 def row(k):
     pen = RowPen(top, k)
     box = pen.box
@@ -100,13 +113,7 @@ def row(k):
     box(ACTIV, X_PDRV, Y_ACT + 0.62, X_PDRV + 2.34, Y_ACT + 0.625)
     contact = Y_ACT + 0.31
     bar = Y_ACT + 0.625 + 0.07
-    for a, b in gates:
-        box(GATPOLY, a, Y_ACT + 0.625, b, bar + 0.13)
-    x_pad = X_PDRV - 0.30
-    box(GATPOLY, x_pad, bar, gates[-1][1], bar + 0.13)
-    pen.poly_contact(x_pad, Y_BAR)
-    via1(pen, x_pad, Y_BAR)
-    box(METAL2, x_pad - 0.1, Y_WLB[0], x_pad + 0.1, Y_BAR + 0.145)
+    driver_gates(pen, gates, Y_ACT + 0.625, bar, X_PDRV)
     for x in cuts[0::2]:
         to_rail(pen, x, contact)
     for x in cuts[1::2]:
@@ -129,13 +136,7 @@ def row(k):
     # driver nMOS, two fingers
     cuts, gates = pen.strip(X_NDRV, Y_ACT, 0.5, ["c", 0.13, "c", 0.13, "c"])
     contact = Y_ACT + 0.25
-    for a, b in gates:
-        box(GATPOLY, a, Y_ACT + 0.5, b, bar + 0.13)
-    x_pad = X_NDRV - 0.30
-    box(GATPOLY, x_pad, bar, gates[-1][1], bar + 0.13)
-    pen.poly_contact(x_pad, Y_BAR)
-    via1(pen, x_pad, Y_BAR)
-    box(METAL2, x_pad - 0.1, Y_WLB[0], x_pad + 0.1, Y_BAR + 0.145)
+    x_pad = driver_gates(pen, gates, Y_ACT + 0.5, bar, X_NDRV)
     box(METAL2, x_wlb - 0.1, Y_WLB[0], x_pad + 0.1, Y_WLB[1])
     for x in (cuts[0], cuts[2]):
         to_rail(pen, x, contact)

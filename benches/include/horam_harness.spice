@@ -1,9 +1,9 @@
 * Horam macro under its controller
 * The deck defines vdd, the supplies vdd (macro) and logic (kit cells, host),
-* and the model horam_cosim with the host image of its mode.
+* the model horam_cosim with the host image of its mode, and includes the
+* macro's top itself.
 
 .include $ROOT/benches/include/horam_host.spice
-.include $ROOT/cells/horam.spice
 
 * bench clock through its source impedance and a kit driver
 vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)

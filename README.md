@@ -85,9 +85,17 @@ drawn timing block, decoder and header carry more wire than their schematics
 (power deck at typical on the working tree before commit 5ecbc98, every
 other block extracted: 183.1 uW with the old timing schematic, 176.2 uW with
 the new one, 185.9 uW with the timing block extracted; the decoder's larger
-predecoder drivers came after). The breakdown by block
-through current probes in the top, and a change of design that lowers it,
-are not built yet, and `signoff/pending` lists them.
+predecoder drivers came after). The power bench takes the top with a 0 V
+ammeter in each block's supply (`benches/macro_views.py probe`) and prints
+where the power goes (signoff sim power, typical, every block extracted, on
+the working tree of this commit): 109.0 uW into the 16 columns' periphery,
+60.4 uW into the timing block, 23.7 uW into the decoder and 2.1 uW into the
+array, which with the header's own 0.1 uW make 195.2 uW, and 1.73 pJ a
+write cycle against 2.18 pJ a read cycle. By the loads that
+`cells/horam_timing.spice` states (PRE_N about 70 fF every cycle, SAE about
+275 fF in each read, WPULSE about 75 fF in each write), most of the timing
+block's share charges lines that it drives into the columns. A change of
+design that lowers the total is not built, and `signoff/pending` says so.
 
 The model's sweeps are in `doc/model.rst`, from `make model-sweeps` on the
 release commit e0b7653, before SAE moved and the other blocks were drawn
