@@ -34,7 +34,10 @@ save vdd vvdd#branch
 * keep the default truncation tolerance, which the host's XSPICE devices
 * would otherwise lower to 1 for the whole circuit
 set xtrtol=7
-tran 200p 215n
+* a 100 ps largest step: with the 200 ps default the run stopped at slow in
+* a read ("timestep too small"); with this one it runs through at every
+* corner on this layout (doc/failures.rst)
+tran 200p 215n 0 100p
 write wake.raw
 
 * check that the stored words reached the extracted cells

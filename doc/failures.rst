@@ -325,15 +325,26 @@ out. A direct run of the same deck saved every node from 326 ns; of those, the
 nodes that moved most in the last accepted step were the 16 latch tails
 falling as SAE rises and the delay line's d5, and the nodes outside the
 rails were the middle nodes of some cells' stacked pull-downs, held near
--0.19 V, and the sense amplifiers' output-stack nodes, which SAE was lifting
-from -0.22 V. Neither points at one device. Without cshunt the pattern bench
-ran through at slow, both with the options of before it (gear, reltol 1e-4,
-KLU) and with itl4=100 added; the second also ran through at typical, fast,
-sf and fs (0 bit errors at every corner, a smallest split at SAE of
-209.7 mV at slow and 353.6 mV at typical), but not on the decoder layout of
-commit 1ea1083, where it stopped at 677.082 ns. So no option set tried runs
-both layouts, and the cause is not found. ``signoff/horam.toml`` carries the
-set that runs this layout at all five corners (gear, reltol 1e-4, KLU,
-itl4=100), and says that a change of a drawn block needs the pattern bench
-at every corner before it lands: the change in commit 0187ec9 landed after
-the CI run that had passed.
+-0.19 V, and the middle nodes of the sense amplifiers' SAE-gated stacks
+(the output pull-down and the gated-set NAND), which SAE was lifting through
+0 V from as low as -0.22 V. A 1 MOhm resistor from each of those stack nodes
+to VSS, added to a copy of the extracted netlist only to test this, did not
+stop the stall (the wake bench at slow with cshunt 5e-18 then stopped at
+87.091 ns in place of 47.087 ns), so they are not its cause alone, and the
+cause is not found.
+
+Without cshunt, gear, reltol 1e-4, KLU and itl4=100 ran the pattern bench
+through at every corner (0 bit errors, a smallest split at SAE of 209.7 mV
+at slow), but not on the decoder layout of commit 1ea1083 (677.082 ns), and
+the clean-clone CI run of commit 48f842f with them stopped in the wake bench
+at slow at 117.089 ns. The wake bench at slow, 2.09 ns after a rising CLK
+edge each time, stopped with these additions to its own deck: itl4=50
+(117.089 ns), reltol 5e-5 (87.109 ns), gmin 1e-13 (117.089 ns), cshunt 5e-18
+(47.087 ns); it ran through with cshunt 1e-17, with cshunt 2e-17 and with a
+100 ps largest step. So the stall is frequent at slow, where it lands is
+chaotic, and no option set tried holds across layouts. ``signoff/horam.toml``
+carries the set that runs the pattern bench at every corner on this layout,
+and the wake deck takes the 100 ps largest step, with which it ran through
+at every corner. Both say that a change of a drawn block or of a bench needs
+these runs at every corner again before it lands: the change in commit
+0187ec9 landed after the CI run that had passed.
