@@ -256,7 +256,7 @@ The runs named in the tables are these:
    * - Run
      - Command
    * - CI
-     - the clean-clone ``.ci/run`` of commit 1ea1083, whose
+     - the clean-clone ``.ci/run`` of commit 4e45292, whose
        ``signoff run`` of each configuration ended SIGNOFF PASS; the
        configuration is named where it is not ``signoff/horam.toml``
    * - release
@@ -320,7 +320,7 @@ reads no layout of the top, so the Source column says what was extracted.
      - CI, horam_macro
    * - wake (ns)
      - at most 20
-     - 12.60
+     - 12.59
      - slow
      - every block extracted
      - CI
@@ -332,25 +332,25 @@ reads no layout of the top, so the Source column says what was extracted.
      - CI
    * - write_margin (mV, mean minus 3 sigma)
      - at least 100
-     - 197.4
+     - 197.6
      - sf, 1.08 V, 0 C
      - schematic cell
      - CI
    * - active_power (uW, write and read alternating at 100 MHz)
      - at most 200
-     - 195.2
+     - 195.0
      - typical
      - every block extracted
      - CI
    * - sense_offset (mV, sigma, project row)
      - at most 15
-     - 10.89
+     - 10.88
      - slow
      - schematic amplifier, SAE loaded with 250 fF
      - CI
    * - bit_line_split (mV, project row)
      - at least 150 (stretch at most 250)
-     - 213.1
+     - 212.4
      - slow, 0 C
      - every block extracted
      - CI
@@ -374,13 +374,13 @@ reads no layout of the top, so the Source column says what was extracted.
      - CI
    * - sense_time (ns, project row)
      - at most 0.5
-     - 0.434
+     - 0.433
      - slow
      - schematic amplifier, SAE loaded with the drawn wire of 15 columns
      - CI
    * - model_standby (%, model against transistors)
      - at most 20
-     - 7.81 (0.49 to 7.81), the prediction with the compared point left out of the fit
+     - 7.80 (0.49 to 7.80), the prediction with the compared point left out of the fit
      - slow
      - model; every block extracted
      - CI

@@ -584,8 +584,9 @@ What was not run
   The offset sweeps ran with 50 fF on SAE, before the offset bench took the
   drawn 250 fF. At slow, 1.08 V the drawn load gives a sigma of 10.89 mV
   against 11.46 mV (``signoff sim signoff/horam.toml sa_offset --corner slow
-  --samples 30``, schematic amplifier), so the sweep's offsets read slightly
-  high.
+  --samples 30``, schematic amplifier, with the bench's earlier 5 ps largest
+  step; 10.88 mV with its 20 ps step in the clean-clone CI run of commit
+  4e45292), so the sweep's offsets read slightly high.
 - The access bench ran at slow and 0 C only. The other corners and 85 C
   were not run against supply.
 - The hold margin was not run below 0.2 V, so "below 0.2 V" is a bound.

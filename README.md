@@ -43,7 +43,7 @@ benches run on the schematic cell and amplifier. The Python model
 cells and predicts the macro's standby deck from a fit that leaves the
 compared point out. The controller's figures come from Icarus and from its
 routed and extracted layout (`doc/controller.rst`). "CI" is the clean-clone
-`.ci/run` of commit 1ea1083, whose six sign-offs are named by their
+`.ci/run` of commit 4e45292, whose six sign-offs are named by their
 configurations below. signoff labels every figure of `signoff/horam.toml`
 "on the schematic" because its kind reads no layout of the top, so the Source
 column says what was extracted.
@@ -55,20 +55,20 @@ column says what was extracted.
 | read_access (ns), macro benches | at most 6 at slow, 0 and 85 C | 2.88 at 0 C, 2.99 at 85 C | slow | horam | every block extracted, top wires estimated |
 | read_access (ns), whole macro | at most 6 at slow, 0 and 85 C | 2.93 at 0 C, 3.04 at 85 C | slow | horam_macro | fully extracted macro |
 | read_access (ns), column | at most 6 at slow, 0 and 85 C | 2.43 at 0 C, 2.48 at 85 C | slow | horam_column | extracted column and decoder, schematic timing and header |
-| wake (ns) | at most 20 | 12.60 (11.10 to 12.60) | slow | horam | every block extracted |
+| wake (ns) | at most 20 | 12.59 (11.10 to 12.59) | slow | horam | every block extracted |
 | read_snm (mV, mean minus 3 sigma at 1.08 V) | at least 40 | 178.7 | fs | horam | schematic cell |
-| write_margin (mV, mean minus 3 sigma at 1.08 V, 0 C) | at least 100 | 197.4 | sf | horam | schematic cell |
-| active_power (uW) | at most 200 | 195.2 | typical | horam | every block extracted |
-| model_standby (%, model's prediction against transistors on standby) | at most 20 | 7.81 (0.49 to 7.81) | slow | horam | model; every block extracted |
+| write_margin (mV, mean minus 3 sigma at 1.08 V, 0 C) | at least 100 | 197.6 | sf | horam | schematic cell |
+| active_power (uW) | at most 200 | 195.0 | typical | horam | every block extracted |
+| model_standby (%, model's prediction against transistors on standby) | at most 20 | 7.80 (0.49 to 7.80) | slow | horam | model; every block extracted |
 | controller_bench (failed checks) | 0 | 0 | | horam | controller RTL |
 | controller_reset (unknown outputs) | 0 | 0 | | horam | controller RTL |
 | flow_route (violations after detailed routing) | 0 | 0 | | horam | controller layout |
 | flow_slack_slow (ns, worst of setup and hold, 5% derate) | at least 0 | 0.275 (hold) | slow | horam | controller layout, extracted |
 | flow_slack_fast (ns, worst of setup and hold, 5% derate) | at least 0 | 0.112 (hold) | fast | horam | controller layout, extracted |
-| sense_offset (mV, sigma, project row) | at most 15 | 10.89 | slow | horam | schematic amplifier, SAE loaded with 250 fF |
-| sense_time (ns, project row) | at most 0.5 | 0.434 | slow | horam | schematic amplifier |
-| sense_q_droop, sense_q_bump (mV, project rows) | at most 108 | 39.5, 42.0 | fast | horam | schematic amplifier |
-| bit_line_split (mV, project row; stretch at most 250) | at least 150 | 213.1 (213.1 to 235.1) | slow, 0 C | horam | every block extracted |
+| sense_offset (mV, sigma, project row) | at most 15 | 10.88 | slow | horam | schematic amplifier, SAE loaded with 250 fF |
+| sense_time (ns, project row) | at most 0.5 | 0.433 | slow | horam | schematic amplifier |
+| sense_q_droop, sense_q_bump (mV, project rows) | at most 108 | 39.5, 42.1 | fast | horam | schematic amplifier |
+| bit_line_split (mV, project row; stretch at most 250) | at least 150 | 212.4 (212.4 to 234.7) | slow, 0 C | horam | every block extracted |
 | wl_margin (ns, word line falling to CLK falling, project row) | at least 1 | 1.09 | slow, 85 C | horam | every block extracted |
 | wake_inrush (mA, project row) | at most 6 | 3.60 | fast | horam | every block extracted |
 | model_standby_fast (%, project row) | at most 20 | 6.13 | fast | horam | model; every block extracted |
@@ -79,7 +79,7 @@ column says what was extracted.
 | vddp_drop (mV, mean, header under the active current at slow) | at most 30 | 16.3 | slow | horam_header | extracted header |
 | area (um2) | at most 8,000 (plan) | 7,695 (123.5 x 62.31 um) | | horam_macro | drawn macro |
 
-Active power is 195.2 uW at typical against the 200 uW limit, up from
+Active power is 195.0 uW at typical against the 200 uW limit, up from
 178.1 uW in the release run. Moving SAE earlier saved about 7 uW, while the
 drawn timing block, decoder and header carry more wire than their schematics
 (power deck at typical on the working tree before commit 5ecbc98, every
@@ -87,15 +87,15 @@ other block extracted: 183.1 uW with the old timing schematic, 176.2 uW with
 the new one, 185.9 uW with the timing block extracted; the decoder's larger
 predecoder drivers came after). The power bench takes the top with a 0 V
 ammeter in each block's supply (`benches/macro_views.py probe`) and prints
-where the power goes (signoff sim power, typical, every block extracted, on
-the working tree of this commit): 109.0 uW into the 16 columns' periphery,
-60.4 uW into the timing block, 23.7 uW into the decoder and 2.1 uW into the
-array, which with the header's own 0.1 uW make 195.2 uW, and 1.73 pJ a
-write cycle against 2.18 pJ a read cycle. By the loads that
-`cells/horam_timing.spice` states (PRE_N about 70 fF every cycle, SAE about
-275 fF in each read, WPULSE about 75 fF in each write), most of the timing
-block's share charges lines that it drives into the columns. A change of
-design that lowers the total is not built, and `signoff/pending` says so.
+where the power goes (CI, every block extracted): 108.8 uW into the 16
+columns' periphery, 60.3 uW into the timing block, 23.7 uW into the decoder
+and 2.1 uW into the array, which with the header's own 0.1 uW make
+195.0 uW, and 1.73 pJ a write cycle against 2.18 pJ a read cycle. By the
+loads that `cells/horam_timing.spice` states (PRE_N about 70 fF every
+cycle, SAE about 275 fF in each read, WPULSE about 75 fF in each write),
+most of the timing block's share charges lines that it drives into the
+columns. A change of design that lowers the total is not built, and
+`signoff/pending` says so.
 
 The model's sweeps are in `doc/model.rst`, from `make model-sweeps` on the
 release commit e0b7653, before SAE moved and the other blocks were drawn
@@ -191,7 +191,7 @@ in place of PD fails lvs, each with the layout rebuilt in the copy.
 `signoff run signoff/horam.toml --release` and `signoff run
 signoff/horam_column.toml --release` on commit e0b7653, before the other
 blocks were drawn, both ended **SIGNOFF PASS**. The clean-clone `.ci/run` of
-commit 1ea1083 with an empty HOME ran all six configurations whole; the
+commit 4e45292 with an empty HOME ran all six configurations whole; the
 CPU time section below gives its figures. No `--release` run was made of
 this commit.
 
@@ -301,59 +301,61 @@ end, by configuration and bench, from the sign-off's run folders (`python3
 -m horam.cpu_table build/signoff`): the wall time of each simulation run from
 its log's creation to its last write, and signoff's own time for the layout
 checks and the planted faults. The figures are those of the clean-clone
-`.ci/run` of commit 1ea1083 with an empty HOME on the 8-core build machine,
+`.ci/run` of commit 4e45292 with an empty HOME on the 8-core build machine,
 with the macro's configuration on seven cores beside the five drawn blocks'
-configurations on the eighth, every core busy. The command benches (model,
-controller, reset, flow) were added to the table after that run, from the
-same run folders.
+configurations on the eighth.
 
 | Configuration | Bench or check | Runs | Wall a run (min) | CPU in all (min) |
 |---|---|---|---|---|
-| horam | access | 2 | 1.8 to 2.0 | 3.8 |
+| horam | access | 2 | 1.6 to 1.8 | 3.4 |
 | horam | controller | 1 | 0.0 | 0.0 |
-| horam | flow | 1 | 1.1 | 1.1 |
-| horam | model | 5 | 7.8 to 8.1 | 39.8 |
-| horam | pattern | 5 | 28.6 to 32.8 | 154.5 |
-| horam | power | 1 | 10.9 | 10.9 |
+| horam | flow | 1 | 0.7 | 0.7 |
+| horam | model | 5 | 3.1 to 3.2 | 15.9 |
+| horam | pattern | 5 | 21.4 to 24.2 | 116.0 |
+| horam | power | 1 | 8.8 | 8.8 |
 | horam | reset | 1 | 0.0 | 0.0 |
-| horam | retention | 5 | 1.1 to 1.2 | 5.9 |
-| horam | rsnm | 150 | 0.0 to 0.0 | 1.0 |
-| horam | sa_offset | 150 | 0.1 to 0.3 | 23.4 |
+| horam | retention | 5 | 1.0 to 1.1 | 5.4 |
+| horam | rsnm | 150 | 0.0 to 0.0 | 0.7 |
+| horam | sa_offset | 150 | 0.0 to 0.1 | 7.1 |
 | horam | sense_delay | 5 | 0.1 to 0.1 | 0.3 |
-| horam | standby | 1 | 7.2 | 7.2 |
-| horam | wake | 5 | 8.3 to 9.3 | 44.4 |
-| horam | write_margin | 150 | 0.0 to 0.1 | 5.4 |
-| horam | faults | 1 | 7.1 | 7.1 |
-| horam_column | access | 2 | 1.8 to 1.8 | 3.6 |
-| horam_column | drc | 1 | 3.9 | 3.9 |
+| horam | standby | 1 | 2.6 | 2.6 |
+| horam | wake | 5 | 6.3 to 7.4 | 34.5 |
+| horam | write_margin | 150 | 0.0 to 0.0 | 3.5 |
+| horam | faults | 1 | 3.7 | 3.7 |
+| horam_column | access | 2 | 1.5 to 1.6 | 3.1 |
+| horam_column | drc | 1 | 1.8 | 1.8 |
 | horam_column | lvs | 1 | 0.0 | 0.0 |
 | horam_column | pex | 1 | 0.0 | 0.0 |
-| horam_column | faults | 1 | 0.1 | 0.1 |
-| horam_decoder | decoder_delay | 2 | 1.2 to 1.3 | 2.5 |
-| horam_decoder | drc | 1 | 2.8 | 2.8 |
+| horam_column | faults | 1 | 0.0 | 0.0 |
+| horam_decoder | decoder_delay | 2 | 0.9 to 0.9 | 1.8 |
+| horam_decoder | drc | 1 | 2.0 | 2.0 |
 | horam_decoder | lvs | 1 | 0.0 | 0.0 |
 | horam_decoder | pex | 1 | 0.0 | 0.0 |
-| horam_decoder | faults | 1 | 0.1 | 0.1 |
+| horam_decoder | faults | 1 | 0.0 | 0.0 |
 | horam_header | header_drop | 1 | 0.1 | 0.1 |
-| horam_header | drc | 1 | 0.4 | 0.4 |
+| horam_header | drc | 1 | 0.3 | 0.3 |
 | horam_header | lvs | 1 | 0.0 | 0.0 |
 | horam_header | pex | 1 | 0.0 | 0.0 |
-| horam_macro | access | 2 | 2.2 to 2.3 | 4.5 |
-| horam_macro | drc | 1 | 2.7 | 2.7 |
+| horam_macro | access | 2 | 1.6 to 1.6 | 3.2 |
+| horam_macro | drc | 1 | 3.6 | 3.6 |
 | horam_macro | lvs | 1 | 0.1 | 0.1 |
 | horam_macro | pex | 1 | 0.1 | 0.1 |
 | horam_macro | lef | 1 | 0.0 | 0.0 |
-| horam_timing | timing_wlen | 2 | 0.1 to 0.1 | 0.2 |
-| horam_timing | drc | 1 | 0.5 | 0.5 |
+| horam_timing | timing_wlen | 2 | 0.1 to 0.1 | 0.1 |
+| horam_timing | drc | 1 | 0.3 | 0.3 |
 | horam_timing | lvs | 1 | 0.0 | 0.0 |
 | horam_timing | pex | 1 | 0.0 | 0.0 |
-| all | | 510 | | 326.5 |
+| all | | 510 | | 219.1 |
 
-The run took 51 min 7 s: 274 tests passed, all six configurations ended
-SIGNOFF PASS, and the five planted faults were caught. The five pattern runs,
-now on every drawn block's extraction and with the 10 aF node shunt, take
-five cores for 29 to 33 minutes and set the wall time; the specification of
-`signoff/horam.toml` took 43 minutes and its three planted faults 7 minutes
-after it, while the drawn blocks' configurations ran one after another on
-the eighth core. The 60-minute bound holds, and the 30-minute aim is not
-met: one pattern run and a planted fault's rerun after it are the floor.
+The run took 34 min 45 s: 277 tests passed, all six configurations ended
+SIGNOFF PASS, and the five planted faults were caught. The five pattern
+runs take five cores for 21 to 24 minutes and set the wall time; the
+specification of `signoff/horam.toml` took 30 minutes and its three planted
+faults 4 minutes after it, while the drawn blocks' configurations ran one
+after another on the eighth core. Against the run of commit 1ea1083 (326.5 CPU
+minutes, 51 min 7 s), the standby deck's 20 ns largest step (standby, the
+model's transistor deck and the header fault's rerun), the offset bench's
+20 ps largest step and the solver options without the node shunt (the
+pattern runs) took the CPU time down to 219.1 minutes. The 60-minute bound
+holds; the 30-minute aim is not met, since one pattern run and a planted
+fault's rerun after it are the floor.
