@@ -260,7 +260,7 @@ eighth, and prints the CPU time of every configuration and bench,
 | standby | Power-down with the checkerboard kept and the pins at the levels that the controller leaves there (PD high, the rest low). The current into VDD and every input pin, averaged from 9 to 10 us and required to agree within 1% with 8 to 9 us. The clock then runs for 20 cycles, and the charge into CLK on its rising edges gives the cost of a running clock. At the end all 256 stored bits are checked |
 | retention | Enters power-down from the active state (VDDP and the bit lines at VDD, PD raised through a kit buffer), holds 10 us, in which VDDP falls below 0.1 V at fast, 85 C, and checks all 256 stored bits and the smallest split |
 | access | Reads of words 5, 6 and 5, so every Q bit moves both ways. Clock at the macro pin to the slowest Q bit within 10% of its rail, the margin from the word line falling to CLK falling, and the smallest bit-line split at SAE |
-| power | Alternating write and read at 100 MHz for 20 cycles, mean power into the macro's VDD, with the host's done pin and error pins checked |
+| power | Alternating write and read at 100 MHz for 20 cycles, mean power into the macro's VDD, with the host's done pin and error pins checked. The top carries a 0 V ammeter in each block's supply (`benches/macro_views.py probe`), so the bench also prints the power into the header, the array, the timing block, the decoder and the columns' periphery, and the mean energy of a write cycle and of a read cycle, each cycle taken from one rising CLK edge to the next |
 | decoder_delay | The extracted decoder into 16 extracted columns: WLEN to the selected word line, and the number of word lines above VDD/2 (`signoff/horam_decoder.toml`) |
 | timing_wlen | The extracted timing block with its drawn loads: WLEN falling to CLK falling in a read and a write (`signoff/horam_timing.toml`) |
 | header_drop | The extracted header under a repeating current waveform from a run of the power deck at slow: the mean drop on VDDP (`signoff/horam_header.toml`) |
