@@ -11,12 +11,13 @@ VENV_PYTHON := $(VENV)/bin/python
 RUN         := PATH="$(abspath $(VENV))/bin:$$PATH"
 
 COSIM_DIR    := build/cosim
-COSIM_MODES  := pattern wake power
+COSIM_MODES  := pattern wake power flip
 HOST_SOURCES := rtl/horam_ctrl.sv benches/hosts/horam_host.sv
 
 mode_pattern := 0
 mode_wake    := 1
 mode_power   := 2
+mode_flip    := 3
 
 CONFIG := signoff/horam.toml
 CORNER ?= typical
@@ -65,6 +66,11 @@ build/benches/macro_access.sp: benches/access.sp benches/macro_views.py
 	mkdir -p build/benches
 	$(PYTHON) benches/macro_views.py flatten benches/access.sp $@
 
+# the checkerboard's initial state under the flat names of the macro extracted in one piece
+build/benches/checkerboard_flat.ic: benches/include/checkerboard.ic benches/macro_views.py
+	mkdir -p build/benches
+	$(PYTHON) benches/macro_views.py flatten benches/include/checkerboard.ic $@
+
 # the LVS reference of the top: its schematic less the estimated wire
 # capacitors that only the hierarchical macro benches take
 build/lvs/horam.spice: cells/horam.spice
@@ -76,7 +82,7 @@ build/benches/horam_probed.spice: cells/horam.spice benches/macro_views.py
 	mkdir -p build/benches
 	$(PYTHON) benches/macro_views.py probe cells/horam.spice $@
 
-macro-views: build/benches/macro_access.sp build/lvs/horam.spice build/benches/horam_probed.spice
+macro-views: build/benches/macro_access.sp build/benches/checkerboard_flat.ic build/lvs/horam.spice build/benches/horam_probed.spice
 
 rules: layout
 	for gds in $(BLOCK_GDS); do $(LAYOUT_PYTHON) layout/rules.py $$gds || exit 1; done

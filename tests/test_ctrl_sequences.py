@@ -12,7 +12,7 @@ SOURCES = [
     ROOT / "benches" / "hosts" / "horam_host.sv",
     ROOT / "tests" / "horam_ctrl_tb.sv",
 ]
-MODES = {"pattern": 0, "wake": 1, "power": 2}
+MODES = {"pattern": 0, "wake": 1, "power": 2, "flip": 3}
 CASES = ROOT / "tests" / "cases"
 
 

@@ -11,6 +11,7 @@ module horam_host #(
   localparam int PATTERN = 0;
   localparam int WAKE    = 1;
   localparam int POWER   = 2;
+  localparam int FLIP    = 3;
 
   logic        clk;
   logic        rst_n;
@@ -190,6 +191,17 @@ module horam_host #(
           access(1'b0, word, 16'h0000);
         end
       end
+      FLIP: begin
+        // Write each word with the inverse of what it holds, then read it,
+        // so every write moves all 16 D pins and flips 16 cells, and every
+        // read after the first moves all 16 Q pins
+        for (int k = 0; k < 8; k++) begin
+          logic [3:0] word;
+          word = 4'(k);
+          access(1'b1, word, ~checkerboard(k));
+          access(1'b0, word, 16'h0000);
+        end
+      end
       default: begin
         $display("host: unknown mode %0d", MODE);
         count_errors(255);
@@ -201,7 +213,7 @@ module horam_host #(
     count_errors(16 * (tail - head));
     done = 1'b1;
     $display("host %0s: %0d reads, %0d bit errors at %0t",
-             MODE == PATTERN ? "pattern" : MODE == WAKE ? "wake" : "power",
+             MODE == PATTERN ? "pattern" : MODE == WAKE ? "wake" : MODE == POWER ? "power" : "flip",
              reads, bit_errors, $time);
   end
 
