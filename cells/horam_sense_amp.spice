@@ -20,12 +20,15 @@ xnl2 slb sl tail VSS sg13_lv_nmos w=2u l=0.2u
 xnt tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * latch-node inverters
-* skewed to a low threshold (0.3 um pMOS, 0.6 um nMOS), so the common droop
-* of both latch nodes during development does not trip them
+* Equal 0.3 um devices put the threshold near 0.6 V, below where the common
+* droop of both latch nodes during development takes them. A write leaves the
+* low latch node near 0.45 V, the isolation pMOS's threshold, for the rest of
+* the high phase, and the nMOS conducts there. At 0.6 um the two inverters
+* took 23 fJ a column in each write at typical, at 0.3 um 14 fJ.
 xps1 reset sl VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-xns1 reset sl VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xns1 reset sl VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xps2 set slb VDDP VDDP sg13_lv_pmos w=0.3u l=0.13u
-xns2 set slb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xns2 set slb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * gated set
 * NAND2 of SAE and set, sized to drive the 1.2 um output pMOS gate

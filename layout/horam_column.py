@@ -392,7 +392,8 @@ box(METAL1, 0.89, VSS_N + 0.13, 1.05, A_N + 0.15)
 box(METAL1, 0.89, A_P + 0.15, 1.05, A_P + 0.95)
 
 # latch-node inverters: sl to reset, slb to set
-strip(2.465, A_N, 0.6, ["c", 0.13, "c", 0.13, "c"])
+# The 0.3 um nMOS strip keeps the contact row of the former 0.6 um strip, so the straps stay.
+strip(2.465, A_N + 0.15, 0.3, ["c", 0.13, "c", 0.13, "c"])
 strip(2.465, A_P, 0.3, ["c", 0.13, "c", 0.13, "c"], p=True)
 for side in (0, 1):
     sbox(side, GATPOLY, 2.805, A_N - 0.37, 2.935, A_P)
