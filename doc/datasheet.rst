@@ -256,7 +256,7 @@ The runs named in the tables are these:
    * - Run
      - Command
    * - CI
-     - the clean-clone ``.ci/run`` of commit 4e45292, whose
+     - the clean-clone ``.ci/run`` of commit 87bd2e0, whose
        ``signoff run`` of each configuration ended SIGNOFF PASS; the
        configuration is named where it is not ``signoff/horam.toml``
    * - release
@@ -273,7 +273,8 @@ The runs named in the tables are these:
 Every macro bench simulates 16 copies of the extracted column (capacitance
 only) with the extracted decoder, timing block and header, and estimates
 only the top's own wires. ``signoff/horam_macro.toml`` extracts the whole
-macro in one piece for read access. The cell and sense-amplifier mismatch
+macro in one piece for read access and for active power with every bit
+changing. The cell and sense-amplifier mismatch
 benches run on the schematic cell and amplifier. signoff labels every figure
 of the macro configuration "on the schematic", because that configuration
 reads no layout of the top, so the Source column says what was extracted.
@@ -308,19 +309,19 @@ reads no layout of the top, so the Source column says what was extracted.
      - CI
    * - read_access (ns)
      - at most 6
-     - 2.99 (2.88 at 0 C)
+     - 2.98 (2.86 at 0 C)
      - slow, 85 C
      - every block extracted, top wires estimated
      - CI
    * - read_access, whole macro (ns)
      - at most 6
-     - 3.04 (2.93 at 0 C)
+     - 3.02 (2.91 at 0 C)
      - slow, 85 C
      - fully extracted macro
      - CI, horam_macro
    * - wake (ns)
      - at most 20
-     - 12.59
+     - 12.58
      - slow
      - every block extracted
      - CI
@@ -336,21 +337,29 @@ reads no layout of the top, so the Source column says what was extracted.
      - sf, 1.08 V, 0 C
      - schematic cell
      - CI
-   * - active_power (uW, write and read alternating at 100 MHz)
+   * - active_power (uW, write and read alternating at 100 MHz, 12 of the
+       16 D and Q bits changing at each access)
      - at most 200
-     - 195.0
+     - 186.7
      - typical
-     - every block extracted
+     - every block extracted, top wires estimated
      - CI
+   * - active_power_flip (uW, as active_power with all 16 D and Q bits
+       changing at each access, project row)
+     - at most 200
+     - 194.1
+     - typical
+     - fully extracted macro
+     - CI, horam_macro
    * - sense_offset (mV, sigma, project row)
      - at most 15
-     - 10.88
+     - 10.82
      - slow
      - schematic amplifier, SAE loaded with 250 fF
      - CI
    * - bit_line_split (mV, project row)
      - at least 150 (stretch at most 250)
-     - 212.4
+     - 214.5
      - slow, 0 C
      - every block extracted
      - CI
@@ -374,7 +383,7 @@ reads no layout of the top, so the Source column says what was extracted.
      - CI
    * - sense_time (ns, project row)
      - at most 0.5
-     - 0.433
+     - 0.421
      - slow
      - schematic amplifier, SAE loaded with the drawn wire of 15 columns
      - CI
@@ -525,9 +534,9 @@ falling edge, so they never move while CLK is high. CS is low already, and the
 word lines and Q are clamped low. If you drive the macro yourself, hold these
 levels too. A pin left high over the collapsed VDDP drives thin-oxide gates
 whose channels sit at 0 V, and that gate current is not in the standby
-figure. At these levels the input pins carry 0.83 nA at fast and 85 C, all
+figure. At these levels the input pins carry 0.80 nA at fast and 85 C, all
 of it the gate current of the 16 word-line clamps through PD, and this is
-counted in the 63.87 nA.
+counted in the 63.84 nA (CI).
 
 Clock
 ~~~~~

@@ -271,8 +271,9 @@ Findings
      - CI took 35 min 46 s and one pattern run is its floor.
      - Serious
      - One extracted pattern run at typical was timed first, and the
-       pattern's time-out set to twice it. The set-up gave no time (see the
-       README), so no check was dropped. The column's configuration runs
+       pattern's time-out set to three times the slowest pattern run in
+       CI. The set-up gave no time (see the README), so no check was
+       dropped. The column's configuration runs
        beside the macro's on one core, and the macro gets all eight.
      - ``.ci/run`` prints its wall time; the README's CPU table.
    * - C12
@@ -488,6 +489,13 @@ Findings
      - The reset stays as R11 sets it: mem_pd and mem_cs at once, the data
        path at the next falling edge.
      - reset test, row ``controller_reset``.
+   * - C27
+     - Every bit changing on the macro extracted in one piece draws
+       202.46 uW.
+     - Minor
+     - The latch-node inverters' nMOS is 0.3 um, against their current in
+       writes.
+     - macro power bench, row ``active_power_flip``.
 
 Results of the covering runs
 ----------------------------

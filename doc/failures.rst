@@ -348,3 +348,34 @@ and the wake deck takes the 100 ps largest step, with which it ran through
 at every corner. Both say that a change of a drawn block or of a bench needs
 these runs at every corner again before it lands: the change in commit
 0187ec9 landed after the CI run that had passed.
+
+Active power over the limit with every bit changing
+---------------------------------------------------
+
+The power bench's host changes 12 of the 16 D and Q bits at each access,
+and its macro takes the top's own wires from estimates. Written with the
+inverse of what each word holds and read back, so that every write flips 16
+cells and every read moves all 16 Q bits, the macro extracted in one piece
+drew 202.46 uW at typical against the specification's 200 uW (``signoff sim
+signoff/horam_macro.toml power --corner typical``, commit 5253b38).
+
+A copy of the power deck with an ammeter on each group of pMOS sources in
+the extracted column, timing block and decoder, run once at typical, showed
+where the 1.73 pJ of a write cycle went. The largest share after the bit
+lines' own restore was 0.37 pJ in the sense amplifiers' latch-node
+inverters. A write pulls its bit line to 0 V, and the isolation pMOS, on
+while SAE is low, brings the latch node down only to about 0.45 V, its own
+threshold. There the inverter's 0.6 um nMOS conducts against the on pMOS
+until the falling edge restores the bit line, 1.7 uA in the schematic
+amplifier at typical.
+
+The latch-node inverters' nMOS is now 0.3 um, which moves their threshold
+from about 0.55 to 0.6 V and their current at 0.45 V to 0.7 uA. The same
+analysis gave 0.22 pJ in them a write cycle. The power bench gave 186.71 uW
+in place of 195.03 uW and the macro bench with every bit changing
+194.14 uW in place of 202.46 uW (the clean-clone ``.ci/run`` of commit
+87bd2e0, which gave the same figures as ``signoff sim`` at typical on its
+working tree). The analysis also ran a fifth delay-line stage of 0.13 um
+length, which ends a read's word line sooner and so discharges the bit
+lines less. With the narrower nMOS it gave 184.85 uW on the power bench,
+2 uW less, and it is not built.

@@ -392,7 +392,7 @@ box(METAL1, 0.89, VSS_N + 0.13, 1.05, A_N + 0.15)
 box(METAL1, 0.89, A_P + 0.15, 1.05, A_P + 0.95)
 
 # latch-node inverters: sl to reset, slb to set
-# The 0.3 um nMOS strip keeps the contact row of the former 0.6 um strip, so the straps stay.
+# The 0.3 um nMOS strip sits 0.15 um below A_N, so its contacts lie at A_N + 0.3, where the straps end.
 strip(2.465, A_N + 0.15, 0.3, ["c", 0.13, "c", 0.13, "c"])
 strip(2.465, A_P, 0.3, ["c", 0.13, "c", 0.13, "c"], p=True)
 for side in (0, 1):

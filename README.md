@@ -43,7 +43,7 @@ benches run on the schematic cell and amplifier. The Python model
 cells and predicts the macro's standby deck from a fit that leaves the
 compared point out. The controller's figures come from Icarus and from its
 routed and extracted layout (`doc/controller.rst`). "CI" is the clean-clone
-`.ci/run` of commit 4e45292, whose six sign-offs are named by their
+`.ci/run` of commit 87bd2e0, whose six sign-offs are named by their
 configurations below. signoff labels every figure of `signoff/horam.toml`
 "on the schematic" because its kind reads no layout of the top, so the Source
 column says what was extracted.
@@ -52,23 +52,24 @@ column says what was extracted.
 |---|---|---|---|---|---|
 | pattern_typical, pattern (bit errors) | 0 | 0 | every corner | horam | every block extracted, top wires estimated |
 | standby (nA, at 85 C, VDD and every input pin) | at most 200 (stretch 100) | 63.84 | fast | horam | every block extracted |
-| read_access (ns), macro benches | at most 6 at slow, 0 and 85 C | 2.88 at 0 C, 2.99 at 85 C | slow | horam | every block extracted, top wires estimated |
-| read_access (ns), whole macro | at most 6 at slow, 0 and 85 C | 2.93 at 0 C, 3.04 at 85 C | slow | horam_macro | fully extracted macro |
-| read_access (ns), column | at most 6 at slow, 0 and 85 C | 2.43 at 0 C, 2.48 at 85 C | slow | horam_column | extracted column and decoder, schematic timing and header |
-| wake (ns) | at most 20 | 12.59 (11.10 to 12.59) | slow | horam | every block extracted |
+| read_access (ns), macro benches | at most 6 at slow, 0 and 85 C | 2.86 at 0 C, 2.98 at 85 C | slow | horam | every block extracted, top wires estimated |
+| read_access (ns), whole macro | at most 6 at slow, 0 and 85 C | 2.91 at 0 C, 3.02 at 85 C | slow | horam_macro | fully extracted macro |
+| read_access (ns), column | at most 6 at slow, 0 and 85 C | 2.41 at 0 C, 2.46 at 85 C | slow | horam_column | extracted column and decoder, schematic timing and header |
+| wake (ns) | at most 20 | 12.58 (11.09 to 12.58) | slow | horam | every block extracted |
 | read_snm (mV, mean minus 3 sigma at 1.08 V) | at least 40 | 178.7 | fs | horam | schematic cell |
 | write_margin (mV, mean minus 3 sigma at 1.08 V, 0 C) | at least 100 | 197.6 | sf | horam | schematic cell |
-| active_power (uW) | at most 200 | 195.0 | typical | horam | every block extracted |
+| active_power (uW, 12 of the 16 D and Q bits changing at each access) | at most 200 | 186.7 | typical | horam | every block extracted, top wires estimated |
+| active_power_flip (uW, all 16 D and Q bits changing at each access, project row) | at most 200 | 194.1 | typical | horam_macro | fully extracted macro |
 | model_standby (%, model's prediction against transistors on standby) | at most 20 | 7.80 (0.49 to 7.80) | slow | horam | model; every block extracted |
 | controller_bench (failed checks) | 0 | 0 | | horam | controller RTL |
 | controller_reset (unknown outputs) | 0 | 0 | | horam | controller RTL |
 | flow_route (violations after detailed routing) | 0 | 0 | | horam | controller layout |
 | flow_slack_slow (ns, worst of setup and hold, 5% derate) | at least 0 | 0.275 (hold) | slow | horam | controller layout, extracted |
 | flow_slack_fast (ns, worst of setup and hold, 5% derate) | at least 0 | 0.112 (hold) | fast | horam | controller layout, extracted |
-| sense_offset (mV, sigma, project row) | at most 15 | 10.88 | slow | horam | schematic amplifier, SAE loaded with 250 fF |
-| sense_time (ns, project row) | at most 0.5 | 0.433 | slow | horam | schematic amplifier |
-| sense_q_droop, sense_q_bump (mV, project rows) | at most 108 | 39.5, 42.1 | fast | horam | schematic amplifier |
-| bit_line_split (mV, project row; stretch at most 250) | at least 150 | 212.4 (212.4 to 234.7) | slow, 0 C | horam | every block extracted |
+| sense_offset (mV, sigma, project row) | at most 15 | 10.82 | slow | horam | schematic amplifier, SAE loaded with 250 fF |
+| sense_time (ns, project row) | at most 0.5 | 0.421 | slow | horam | schematic amplifier |
+| sense_q_droop, sense_q_bump (mV, project rows) | at most 108 | 47.4, 43.9 | fast | horam | schematic amplifier |
+| bit_line_split (mV, project row; stretch at most 250) | at least 150 | 214.5 (214.5 to 236.6) | slow, 0 C | horam | every block extracted |
 | wl_margin (ns, word line falling to CLK falling, project row) | at least 1 | 1.09 | slow, 85 C | horam | every block extracted |
 | wake_inrush (mA, project row) | at most 6 | 3.60 | fast | horam | every block extracted |
 | model_standby_fast (%, project row) | at most 20 | 6.13 | fast | horam | model; every block extracted |
@@ -79,23 +80,23 @@ column says what was extracted.
 | vddp_drop (mV, mean, header under the active current at slow) | at most 30 | 16.3 | slow | horam_header | extracted header |
 | area (um2) | at most 8,000 (plan) | 7,695 (123.5 x 62.31 um) | | horam_macro | drawn macro |
 
-Active power is 195.0 uW at typical against the 200 uW limit, up from
-178.1 uW in the release run. Moving SAE earlier saved about 7 uW, while the
-drawn timing block, decoder and header carry more wire than their schematics
-(power deck at typical on the working tree before commit 5ecbc98, every
-other block extracted: 183.1 uW with the old timing schematic, 176.2 uW with
-the new one, 185.9 uW with the timing block extracted; the decoder's larger
-predecoder drivers came after). The power bench takes the top with a 0 V
-ammeter in each block's supply (`benches/macro_views.py probe`) and prints
-where the power goes (CI, every block extracted): 108.8 uW into the 16
-columns' periphery, 60.3 uW into the timing block, 23.7 uW into the decoder
-and 2.1 uW into the array, which with the header's own 0.1 uW make
-195.0 uW, and 1.73 pJ a write cycle against 2.18 pJ a read cycle. By the
-loads that `cells/horam_timing.spice` states (PRE_N about 70 fF every
-cycle, SAE about 275 fF in each read, WPULSE about 75 fF in each write),
-most of the timing block's share charges lines that it drives into the
-columns. A change of design that lowers the total is not built, and
-`signoff/pending` says so.
+Active power is 186.7 uW at typical with the power bench's data, which
+changes 12 of the 16 D and Q bits at each access, and 194.1 uW on the whole
+macro extracted in one piece with every D and Q bit changing at each access
+(CI, `horam` and `horam_macro`), against the 200 uW limit. The power bench
+takes the top with a 0 V ammeter in each block's supply
+(`benches/macro_views.py probe`) and prints where the power goes (CI, every
+block extracted): 100.5 uW into the 16 columns' periphery, 60.4 uW into the
+timing block, 23.7 uW into the decoder and 2.1 uW into the array, which with
+the header's own 0.1 uW make 186.7 uW, and 1.58 pJ a write cycle against
+2.16 pJ a read cycle. With every bit changing, a write cycle takes 1.59 pJ
+and a read cycle 2.29 pJ. By the loads that `cells/horam_timing.spice` states
+(PRE_N about 70 fF every cycle, SAE about 275 fF in each read, WPULSE about
+75 fF in each write), most of the timing block's share charges lines that it
+drives into the columns. The largest part of the columns' share restores the
+bit lines and latch nodes after each access. `doc/failures.rst` gives a
+finer breakdown of a write cycle and the change that took it from 1.73 to
+1.58 pJ.
 
 The model's sweeps are in `doc/model.rst`, from `make model-sweeps` on the
 release commit e0b7653, before SAE moved and the other blocks were drawn
@@ -113,11 +114,11 @@ gates, from the CI run's `signoff/horam.toml` unless marked:
 | Figure | Range over the corners | Source |
 |---|---|---|
 | Largest number of word lines above VDD/2 at once (pattern) | 1 | every block extracted |
-| Smallest bit-line split at SAE (pattern, counted as an error below 90 mV) | 210.3 mV at slow to 508.4 mV at fs (354.1 mV at typical) | every block extracted |
-| Word line falling to CLK falling (access, slow) | 1.31 ns at 0 C, 1.09 ns at 85 C | every block extracted |
+| Smallest bit-line split at SAE (pattern, counted as an error below 90 mV) | 211.7 mV at slow to 512.7 mV at fs (356.9 mV at typical) | every block extracted |
+| Word line falling to CLK falling (access, slow) | 1.32 ns at 0 C, 1.09 ns at 85 C | every block extracted |
 | Standby through the input pins (at fast, 85 C) | 0.80 nA, through PD into the word-line clamps | every block extracted |
 | Cost of a clock left running in power-down (at fast, 85 C, release run) | 1.27 uA at 100 MHz (12.7 fC a rising edge) | extracted column |
-| Peak word-line voltage during the wake ramp | 90.7 mV at fast to 181.6 mV at slow, far below the 0.7 V at which the hv access devices conduct | every block extracted |
+| Peak word-line voltage during the wake ramp | 90.8 mV at fast to 184.7 mV at slow, far below the 0.7 V at which the hv access devices conduct | every block extracted |
 | Peak VDD current at wake, behind 10 ohm of grid | 0.94 mA at slow to 3.60 mA at fast | every block extracted |
 | Lowest VDD at the macro pin during the wake ramp | 36 mV below VDD at fast, 9.4 mV at slow | every block extracted |
 
@@ -173,7 +174,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in
 | `signoff/horam_decoder.toml` | analog | The drawn decoder: DRC, LVS, extraction, WLEN to the selected word line into 16 extracted columns |
 | `signoff/horam_timing.toml` | analog | The drawn timing block: DRC, LVS, extraction, WLEN ending at least 1.5 ns before CLK falls |
 | `signoff/horam_header.toml` | analog | The drawn header and decap: DRC, LVS, extraction, the mean drop on VDDP under the active current at slow |
-| `signoff/horam_macro.toml` | analog | The whole macro drawn and extracted in one piece: DRC, LVS, extraction, its LEF, and read access at slow |
+| `signoff/horam_macro.toml` | analog | The whole macro drawn and extracted in one piece: DRC, LVS, extraction, its LEF, read access at slow, and active power at typical with every bit changing |
 
 The runs must catch five planted faults, each a patch applied to a copy of
 the project. In `signoff/horam.toml` a header switch copied from a thin-oxide
@@ -191,7 +192,7 @@ in place of PD fails lvs, each with the layout rebuilt in the copy.
 `signoff run signoff/horam.toml --release` and `signoff run
 signoff/horam_column.toml --release` on commit e0b7653, before the other
 blocks were drawn, both ended **SIGNOFF PASS**. The clean-clone `.ci/run` of
-commit 4e45292 with an empty HOME ran all six configurations whole; the
+commit 87bd2e0 with an empty HOME ran all six configurations whole; the
 CPU time section below gives its figures. No `--release` run was made of
 this commit.
 
@@ -260,7 +261,8 @@ eighth, and prints the CPU time of every configuration and bench,
 | standby | Power-down with the checkerboard kept and the pins at the levels that the controller leaves there (PD high, the rest low). The current into VDD and every input pin, averaged from 9 to 10 us and required to agree within 1% with 8 to 9 us. The clock then runs for 20 cycles, and the charge into CLK on its rising edges gives the cost of a running clock. At the end all 256 stored bits are checked |
 | retention | Enters power-down from the active state (VDDP and the bit lines at VDD, PD raised through a kit buffer), holds 10 us, in which VDDP falls below 0.1 V at fast, 85 C, and checks all 256 stored bits and the smallest split |
 | access | Reads of words 5, 6 and 5, so every Q bit moves both ways. Clock at the macro pin to the slowest Q bit within 10% of its rail, the margin from the word line falling to CLK falling, and the smallest bit-line split at SAE |
-| power | Alternating write and read at 100 MHz for 20 cycles, mean power into the macro's VDD, with the host's done pin and error pins checked. The top carries a 0 V ammeter in each block's supply (`benches/macro_views.py probe`), so the bench also prints the power into the header, the array, the timing block, the decoder and the columns' periphery, and the mean energy of a write cycle and of a read cycle, each cycle taken from one rising CLK edge to the next |
+| power | Alternating write and read of one word at 100 MHz for 20 cycles, the address stepping by 7 and 12 of the 16 D and Q bits changing at each access, mean power into the macro's VDD, with the host's done pin and error pins checked. The top carries a 0 V ammeter in each block's supply (`benches/macro_views.py probe`), so the bench also prints the power into the header, the array, the timing block, the decoder and the columns' periphery, and the mean energy of a write cycle and of a read cycle, each cycle taken from one rising CLK edge to the next |
+| power (macro) | `benches/macro_power.sp` on the macro extracted in one piece (`signoff/horam_macro.toml`): the controller writes each of words 0 to 7 with the inverse of what it holds and reads it back in the next cycle. From the second write on, every write moves all 16 D pins and flips 16 cells and every read moves all 16 Q pins, and the bench prints the mean power into VDD over those 14 cycles and the energy of a write and of a read cycle |
 | decoder_delay | The extracted decoder into 16 extracted columns: WLEN to the selected word line, and the number of word lines above VDD/2 (`signoff/horam_decoder.toml`) |
 | timing_wlen | The extracted timing block with its drawn loads: WLEN falling to CLK falling in a read and a write (`signoff/horam_timing.toml`) |
 | header_drop | The extracted header under a repeating current waveform from a run of the power deck at slow: the mean drop on VDDP (`signoff/horam_header.toml`) |
@@ -284,7 +286,7 @@ While PD is high the controller holds WE, A and D low, changed at the falling
 edge. CS is low already, and the word lines and Q are clamped. A pin left
 high over the collapsed periphery would drive thin-oxide gates whose channels
 sit at 0 V. The standby figure counts the current through every input pin at
-these levels: 0.83 nA at fast, 85 C, all of it the gate current of the
+these levels: 0.80 nA at fast, 85 C (CI), all of it the gate current of the
 word-line clamps through PD.
 
 CLK may keep running in power-down, because CS is low and a running clock
@@ -301,61 +303,65 @@ end, by configuration and bench, from the sign-off's run folders (`python3
 -m horam.cpu_table build/signoff`): the wall time of each simulation run from
 its log's creation to its last write, and signoff's own time for the layout
 checks and the planted faults. The figures are those of the clean-clone
-`.ci/run` of commit 4e45292 with an empty HOME on the 8-core build machine,
+`.ci/run` of commit 87bd2e0 with an empty HOME on the 8-core build machine,
 with the macro's configuration on seven cores beside the five drawn blocks'
 configurations on the eighth.
 
 | Configuration | Bench or check | Runs | Wall a run (min) | CPU in all (min) |
 |---|---|---|---|---|
-| horam | access | 2 | 1.6 to 1.8 | 3.4 |
+| horam | access | 2 | 2.4 to 2.4 | 4.8 |
 | horam | controller | 1 | 0.0 | 0.0 |
-| horam | flow | 1 | 0.7 | 0.7 |
-| horam | model | 5 | 3.1 to 3.2 | 15.9 |
-| horam | pattern | 5 | 21.4 to 24.2 | 116.0 |
-| horam | power | 1 | 8.8 | 8.8 |
+| horam | flow | 1 | 1.1 | 1.1 |
+| horam | model | 5 | 4.2 to 4.8 | 22.8 |
+| horam | pattern | 5 | 34.9 to 40.1 | 187.6 |
+| horam | power | 1 | 12.4 | 12.4 |
 | horam | reset | 1 | 0.0 | 0.0 |
-| horam | retention | 5 | 1.0 to 1.1 | 5.4 |
-| horam | rsnm | 150 | 0.0 to 0.0 | 0.7 |
-| horam | sa_offset | 150 | 0.0 to 0.1 | 7.1 |
-| horam | sense_delay | 5 | 0.1 to 0.1 | 0.3 |
-| horam | standby | 1 | 2.6 | 2.6 |
-| horam | wake | 5 | 6.3 to 7.4 | 34.5 |
-| horam | write_margin | 150 | 0.0 to 0.0 | 3.5 |
-| horam | faults | 1 | 3.7 | 3.7 |
-| horam_column | access | 2 | 1.5 to 1.6 | 3.1 |
-| horam_column | drc | 1 | 1.8 | 1.8 |
+| horam | retention | 5 | 1.3 to 1.6 | 7.3 |
+| horam | rsnm | 150 | 0.0 to 0.0 | 1.3 |
+| horam | sa_offset | 150 | 0.1 to 0.1 | 11.6 |
+| horam | sense_delay | 5 | 0.1 to 0.1 | 0.6 |
+| horam | standby | 1 | 3.7 | 3.7 |
+| horam | wake | 5 | 10.6 to 12.4 | 56.7 |
+| horam | write_margin | 150 | 0.0 to 0.1 | 7.3 |
+| horam | faults | 1 | 6.3 | 6.3 |
+| horam_column | access | 2 | 2.2 to 2.4 | 4.6 |
+| horam_column | drc | 1 | 4.9 | 4.9 |
 | horam_column | lvs | 1 | 0.0 | 0.0 |
 | horam_column | pex | 1 | 0.0 | 0.0 |
-| horam_column | faults | 1 | 0.0 | 0.0 |
-| horam_decoder | decoder_delay | 2 | 0.9 to 0.9 | 1.8 |
-| horam_decoder | drc | 1 | 2.0 | 2.0 |
+| horam_column | faults | 1 | 0.1 | 0.1 |
+| horam_decoder | decoder_delay | 2 | 1.4 to 1.5 | 3.0 |
+| horam_decoder | drc | 1 | 3.4 | 3.4 |
 | horam_decoder | lvs | 1 | 0.0 | 0.0 |
 | horam_decoder | pex | 1 | 0.0 | 0.0 |
-| horam_decoder | faults | 1 | 0.0 | 0.0 |
-| horam_header | header_drop | 1 | 0.1 | 0.1 |
-| horam_header | drc | 1 | 0.3 | 0.3 |
+| horam_decoder | faults | 1 | 0.1 | 0.1 |
+| horam_header | header_drop | 1 | 0.2 | 0.2 |
+| horam_header | drc | 1 | 0.4 | 0.4 |
 | horam_header | lvs | 1 | 0.0 | 0.0 |
 | horam_header | pex | 1 | 0.0 | 0.0 |
-| horam_macro | access | 2 | 1.6 to 1.6 | 3.2 |
-| horam_macro | drc | 1 | 3.6 | 3.6 |
-| horam_macro | lvs | 1 | 0.1 | 0.1 |
-| horam_macro | pex | 1 | 0.1 | 0.1 |
+| horam_macro | access | 2 | 2.4 to 2.6 | 5.0 |
+| horam_macro | power | 1 | 11.5 | 11.5 |
+| horam_macro | drc | 1 | 3.2 | 3.2 |
+| horam_macro | lvs | 1 | 0.2 | 0.2 |
+| horam_macro | pex | 1 | 0.2 | 0.2 |
 | horam_macro | lef | 1 | 0.0 | 0.0 |
-| horam_timing | timing_wlen | 2 | 0.1 to 0.1 | 0.1 |
-| horam_timing | drc | 1 | 0.3 | 0.3 |
+| horam_timing | timing_wlen | 2 | 0.1 to 0.1 | 0.2 |
+| horam_timing | drc | 1 | 0.5 | 0.5 |
 | horam_timing | lvs | 1 | 0.0 | 0.0 |
 | horam_timing | pex | 1 | 0.0 | 0.0 |
-| all | | 510 | | 219.1 |
+| all | | 511 | | 361.3 |
 
-The run took 34 min 45 s: 277 tests passed, all six configurations ended
+The run took 55 min 30 s: 278 tests passed, all six configurations ended
 SIGNOFF PASS, and the five planted faults were caught. The five pattern
-runs take five cores for 21 to 24 minutes and set the wall time; the
-specification of `signoff/horam.toml` took 30 minutes and its three planted
-faults 4 minutes after it, while the drawn blocks' configurations ran one
-after another on the eighth core. Against the run of commit 1ea1083 (326.5 CPU
-minutes, 51 min 7 s), the standby deck's 20 ns largest step (standby, the
-model's transistor deck and the header fault's rerun), the offset bench's
-20 ps largest step and the solver options without the node shunt (the
-pattern runs) took the CPU time down to 219.1 minutes. The 60-minute bound
-holds; the 30-minute aim is not met, since one pattern run and a planted
-fault's rerun after it are the floor.
+runs take five cores for 35 to 40 minutes and set the wall time; the
+specification of `signoff/horam.toml` took 48 minutes and its three planted
+faults 6 minutes after it, while the drawn blocks' configurations ran one
+after another on the eighth core. The same benches took 219.1 CPU minutes
+and 34 min 45 s in the clean-clone run of commit 4e45292 on the same kind of
+machine. Of the 142 minutes more, 11.5 are the new macro power bench. The
+rest points to a slower machine: the column's DRC, which no circuit change
+touches, took 4.9 minutes against 1.8, and the power bench on the circuit
+before the change (commit 5253b38) took 759 s of analysis here beside three
+other runs, against 8.8 minutes in that CI run. Every bench's time-out is at least three times
+its run above. The specification's 30-minute aim is not met, since one
+pattern run and a planted fault's rerun after it are the floor, 46 minutes
+in this run.
