@@ -364,4 +364,7 @@ before the change (commit 5253b38) took 759 s of analysis here beside three
 other runs, against 8.8 minutes in that CI run. Every bench's time-out is at least three times
 its run above. The specification's 30-minute aim is not met, since one
 pattern run and a planted fault's rerun after it are the floor, 46 minutes
-in this run.
+in this run. The clean-clone `.ci/run` of commit 03e1f0d, which changed
+only documents and time-outs, gave the same figures in 58 min 28 s, with
+pattern runs of up to 40.6 minutes and a power run of 13.8 minutes, whose
+time-out is now 45 minutes.
