@@ -367,4 +367,6 @@ pattern run and a planted fault's rerun after it are the floor, 46 minutes
 in this run. The clean-clone `.ci/run` of commit 03e1f0d, which changed
 only documents and time-outs, gave the same figures in 58 min 28 s, with
 pattern runs of up to 40.6 minutes and a power run of 13.8 minutes, whose
-time-out is now 45 minutes.
+time-out is now 45 minutes. The clean-clone `.ci/run` of commit e86b10e
+passed again with the same figures in 59 min 13 s, with pattern runs of up
+to 43.2 minutes, whose time-out is now 135 minutes.
