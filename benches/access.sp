@@ -136,10 +136,15 @@ if abs(ic_q - 1) > 0.1
 end
 
 * access time of both reads that flip every bit
-* Word 6 holds 1 in the odd bits and word 5 in the even ones.
+* Word 6 holds 1 in the odd bits and word 5 in the even ones. t_first runs
+* from the same clock edge to the first Q bit that leaves its old rail by 10%
+* of VDD, the earliest movement that the capturing flop's hold must allow.
 let worst = 0
+let first = 1
 let late_high = 0.9*vdd_cs
 let late_low = 0.1*vdd_cs
+let early_high = 0.1*vdd_cs
+let early_low = 0.9*vdd_cs
 let half = 0.5*vdd_cs
 let tclk25 = -1
 let tclk35 = -1
@@ -159,6 +164,15 @@ foreach bit 1 3 5 7 9 11 13 15
   if tq - tclk25 > worst
     let worst = tq - tclk25
   end
+  let tq = -1
+  meas tran tq when v(q$bit)=$&early_high rise=1 td=24n
+  if tq < 0
+    echo "error: Q$bit did not start to rise in the read of word 6"
+    quit 1
+  end
+  if tq - tclk25 < first
+    let first = tq - tclk25
+  end
 end
 foreach bit 0 2 4 6 8 10 12 14
   let tq = -1
@@ -169,6 +183,15 @@ foreach bit 0 2 4 6 8 10 12 14
   end
   if tq - tclk25 > worst
     let worst = tq - tclk25
+  end
+  let tq = -1
+  meas tran tq when v(q$bit)=$&early_low fall=1 td=24n
+  if tq < 0
+    echo "error: Q$bit did not start to fall in the read of word 6"
+    quit 1
+  end
+  if tq - tclk25 < first
+    let first = tq - tclk25
   end
 end
 foreach bit 0 2 4 6 8 10 12 14
@@ -181,6 +204,15 @@ foreach bit 0 2 4 6 8 10 12 14
   if tq - tclk35 > worst
     let worst = tq - tclk35
   end
+  let tq = -1
+  meas tran tq when v(q$bit)=$&early_high rise=1 td=34n
+  if tq < 0
+    echo "error: Q$bit did not start to rise in the read of word 5"
+    quit 1
+  end
+  if tq - tclk35 < first
+    let first = tq - tclk35
+  end
 end
 foreach bit 1 3 5 7 9 11 13 15
   let tq = -1
@@ -192,8 +224,18 @@ foreach bit 1 3 5 7 9 11 13 15
   if tq - tclk35 > worst
     let worst = tq - tclk35
   end
+  let tq = -1
+  meas tran tq when v(q$bit)=$&early_low fall=1 td=34n
+  if tq < 0
+    echo "error: Q$bit did not start to fall in the read of word 5"
+    quit 1
+  end
+  if tq - tclk35 < first
+    let first = tq - tclk35
+  end
 end
 let t_access_ns = worst*1e9
+let t_first_ns = first*1e9
 
 * word line end against clk falling
 let tw6 = -1
@@ -247,6 +289,7 @@ end
 let bl_split_mV = 1e3*split
 
 echo "t_access_ns = $&t_access_ns"
+echo "t_first_ns = $&t_first_ns"
 echo "wl_margin_ns = $&wl_margin_ns"
 echo "bl_split_mV = $&bl_split_mV"
 .endc
