@@ -180,11 +180,20 @@ amplifiers from a delay line. The word line falls before CLK falls at every
 corner, and SAE falls with CLK. At the next rising edge the controller
 captures Q into rdata.
 
-No setup or hold time has been characterised. The benches drive CS, WE, A
-and D at the falling edge, 5 ns before the rising edge, and hold them until
-the next falling edge. Every figure was taken at 100 MHz with a 50% duty
-cycle, and a shorter high phase of CLK is not covered, because SAE ends when
-CLK falls.
+In a read at fast (ff, 1.32 V, 0 C) Q keeps its previous value until 1.05 ns
+after CLK rises at the pin, when its first bit leaves its rail by 10%, and
+its slowest bit settles at 1.26 ns; at fast and 85 C these are 1.18 and
+1.40 ns (``t_first_ns`` and ``t_access_ns``, ``signoff sim
+signoff/horam_macro.toml access --corner fast`` on commit 0444bbb, macro
+extracted in one piece, one run without mismatch). The controller's
+constraints take Q as unchanged for 1.0 ns after the edge, which leaves 51 ps
+for CLK to reach the macro ahead of the controller's clock.
+
+No setup or hold time of the input pins has been characterised. The benches
+drive CS, WE, A and D at the falling edge, 5 ns before the rising edge, and
+hold them until the next falling edge. Every figure was taken at 100 MHz with
+a 50% duty cycle, and a shorter high phase of CLK is not covered, because SAE
+ends when CLK falls.
 
 Operating conditions
 --------------------
@@ -542,11 +551,13 @@ Clock
 ~~~~~
 
 CLK may keep running in power-down, because CS is low and a running clock
-starts no access. Each rising edge puts 12.7 fC into the CLK pin at fast,
-1.32 V and 85 C, or 1.27 uA at 100 MHz (release, extracted column). That
-charge comes from the supply of your clock driver, not from VDD, and is 20
-times the standby current. The standby figure is taken with CLK low, so stop
-the clock in power-down where you can.
+starts no access. Each rising edge puts 17.75 fC into the CLK pin at fast,
+1.32 V and 85 C, or 1.78 uA at 100 MHz (``clk_cost_uA`` of the standby
+bench, every block extracted with the top's wires estimated, clean-clone CI
+run of commit e86b10e). That charge comes from the supply of your clock
+driver, not from VDD, and is 28 times the 63.84 nA standby current. The
+standby figure is taken with CLK low, so stop the clock in power-down where
+you can.
 
 Reset
 -----

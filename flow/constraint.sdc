@@ -54,10 +54,12 @@ set_output_delay {*}$outside -min 0.0 [get_ports mem_pd]
 # Time Q from the access edge
 # Q is valid t_acc after the rising edge of the access, and the
 # specification's read-access limit is 6 ns. It is captured at the next
-# rising edge. A read in the capture cycle can move Q no sooner than its own
-# access time, whose fastest figure is 1.83 ns at ff, 1.32 V, 0 C (crossing
-# run on the extracted column); 1.0 ns leaves room for the first bit ahead
-# of the slowest.
+# rising edge. A read in the capture cycle moves Q no sooner than its first
+# bit leaves its old rail: 1.05 ns after CLK at the macro pin on the macro
+# extracted in one piece at ff, 1.32 V, 0 C, without mismatch (t_first_ns of
+# the macro's access bench at fast, commit 0444bbb; the slowest bit settles
+# at 1.26 ns). 1.0 ns leaves 51 ps for CLK to reach the macro ahead of the
+# controller's clock.
 set_input_delay {*}$outside -max 6.0 [get_ports {mem_q[*]}]
 set_input_delay {*}$outside -min 1.0 [get_ports {mem_q[*]}]
 

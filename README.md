@@ -117,7 +117,7 @@ gates, from the CI run's `signoff/horam.toml` unless marked:
 | Smallest bit-line split at SAE (pattern, counted as an error below 90 mV) | 211.7 mV at slow to 512.7 mV at fs (356.9 mV at typical) | every block extracted |
 | Word line falling to CLK falling (access, slow) | 1.32 ns at 0 C, 1.09 ns at 85 C | every block extracted |
 | Standby through the input pins (at fast, 85 C) | 0.80 nA, through PD into the word-line clamps | every block extracted |
-| Cost of a clock left running in power-down (at fast, 85 C, release run) | 1.27 uA at 100 MHz (12.7 fC a rising edge) | extracted column |
+| Cost of a clock left running in power-down (standby bench `clk_cost_uA`, at fast, 85 C, clean-clone CI run of commit e86b10e) | 1.78 uA at 100 MHz (17.75 fC a rising edge), 28 times the 63.84 nA standby | every block extracted, top wires estimated |
 | Peak word-line voltage during the wake ramp | 90.8 mV at fast to 184.7 mV at slow, far below the 0.7 V at which the hv access devices conduct | every block extracted |
 | Peak VDD current at wake, behind 10 ohm of grid | 0.94 mA at slow to 3.60 mA at fast | every block extracted |
 | Lowest VDD at the macro pin during the wake ramp | 36 mV below VDD at fast, 9.4 mV at slow | every block extracted |
@@ -291,10 +291,12 @@ word-line clamps through PD.
 
 CLK may keep running in power-down, because CS is low and a running clock
 starts no access. Its cost is the charge that the clock driver puts into the
-CLK pin on each rising edge, 12.7 fC at fast, 1.32 V, 85 C, or 1.27 uA at
-100 MHz, drawn from the clock driver's supply rather than from VDD (sign-off,
-extracted column). The standby figure is taken with CLK low, so stop the
-clock in power-down where you can.
+CLK pin on each rising edge, 17.75 fC at fast, 1.32 V, 85 C, or 1.78 uA at
+100 MHz, drawn from the clock driver's supply rather than from VDD
+(`clk_cost_uA` of the standby bench, every block extracted with the top's
+wires estimated, clean-clone CI run of commit e86b10e). That is 28 times the
+63.84 nA standby current, which is taken with CLK low, so stop the clock in
+power-down where you can.
 
 ## CPU time
 
