@@ -169,15 +169,15 @@ The port budgets count from the mean clock arrival at the registers
    * - ``mem_q``
      - input delay 6.0 ns max, 1.0 ns min
      - Valid t_acc after the access edge, at most 6 ns by the
-       specification, and captured at the next rising edge. On the macro
-       extracted in one piece at fast (ff, 1.32 V, 0 C) the slowest Q bit
-       is within 10% of its rail 1.26 ns after CLK rises at the macro pin,
-       and the first bit leaves its old rail by 10% at 1.05 ns
-       (``t_access_ns`` and ``t_first_ns`` of ``signoff sim
-       signoff/horam_macro.toml access --corner fast`` on commit 0444bbb;
-       mismatch was not simulated). The 1.0 ns minimum leaves 51 ps, so
-       it holds only while CLK reaches the macro no more than 51 ps ahead
-       of the controller's clock.
+       specification, and captured at the next rising edge. In reads that
+       flip every bit, on the macro extracted in one piece at fast (ff,
+       1.32 V, 0 C), the slowest Q bit is within 10% of its rail 1.26 ns
+       after CLK rises at the macro pin, and the first bit leaves its old
+       rail by 10% at 1.05 ns (``t_access_ns`` and ``t_first_ns`` of
+       ``signoff sim signoff/horam_macro.toml access --corner fast`` on
+       commit 0444bbb; mismatch was not simulated). The 1.0 ns minimum
+       leaves 51 ps, so it holds only while CLK reaches the macro no more
+       than 51 ps ahead of the controller's clock.
    * - ``rst_n``, ``sleep``, ``req``, ``we``, ``addr``, ``wdata``;
        ``ready``, ``rdata``, ``rvalid``
      - 2.0 ns max, 0 min each; 20 fF on outputs

@@ -180,14 +180,14 @@ amplifiers from a delay line. The word line falls before CLK falls at every
 corner, and SAE falls with CLK. At the next rising edge the controller
 captures Q into rdata.
 
-In a read at fast (ff, 1.32 V, 0 C) Q keeps its previous value until 1.05 ns
-after CLK rises at the pin, when its first bit leaves its rail by 10%, and
-its slowest bit settles at 1.26 ns; at fast and 85 C these are 1.18 and
-1.40 ns (``t_first_ns`` and ``t_access_ns``, ``signoff sim
-signoff/horam_macro.toml access --corner fast`` on commit 0444bbb, macro
-extracted in one piece, one run without mismatch). The controller's
-constraints take Q as unchanged for 1.0 ns after the edge, which leaves 51 ps
-for CLK to reach the macro ahead of the controller's clock.
+In a read that flips every bit at fast (ff, 1.32 V, 0 C), Q keeps its
+previous value until 1.05 ns after CLK rises at the pin, when its first bit
+leaves its rail by 10%, and its slowest bit settles at 1.26 ns; at fast and
+85 C these are 1.18 and 1.40 ns (``t_first_ns`` and ``t_access_ns``,
+``signoff sim signoff/horam_macro.toml access --corner fast`` on commit
+0444bbb, macro extracted in one piece, one run without mismatch). The
+controller's constraints take Q as unchanged for 1.0 ns after the edge, which
+leaves 51 ps for CLK to reach the macro ahead of the controller's clock.
 
 No setup or hold time of the input pins has been characterised. The benches
 drive CS, WE, A and D at the falling edge, 5 ns before the rising edge, and

@@ -192,8 +192,8 @@ in place of PD fails lvs, each with the layout rebuilt in the copy.
 `signoff run signoff/horam.toml --release` and `signoff run
 signoff/horam_column.toml --release` on commit e0b7653, before the other
 blocks were drawn, both ended **SIGNOFF PASS**. The clean-clone `.ci/run` of
-commit 87bd2e0 with an empty HOME ran all six configurations whole; the
-CPU time section below gives its figures. No `--release` run was made of
+commit a50163d with an empty HOME ran all six configurations whole; the
+CPU time section below gives its times. No `--release` run was made of
 this commit.
 
 ## Getting started
@@ -305,70 +305,68 @@ end, by configuration and bench, from the sign-off's run folders (`python3
 -m horam.cpu_table build/signoff`): the wall time of each simulation run from
 its log's creation to its last write, and signoff's own time for the layout
 checks and the planted faults. The figures are those of the clean-clone
-`.ci/run` of commit 87bd2e0 with an empty HOME on the 8-core build machine,
+`.ci/run` of commit a50163d with an empty HOME on the 8-core build machine,
 with the macro's configuration on seven cores beside the five drawn blocks'
 configurations on the eighth.
 
 | Configuration | Bench or check | Runs | Wall a run (min) | CPU in all (min) |
 |---|---|---|---|---|
-| horam | access | 2 | 2.4 to 2.4 | 4.8 |
+| horam | access | 2 | 2.5 to 2.8 | 5.3 |
 | horam | controller | 1 | 0.0 | 0.0 |
-| horam | flow | 1 | 1.1 | 1.1 |
-| horam | model | 5 | 4.2 to 4.8 | 22.8 |
-| horam | pattern | 5 | 34.9 to 40.1 | 187.6 |
-| horam | power | 1 | 12.4 | 12.4 |
+| horam | flow | 1 | 1.3 | 1.3 |
+| horam | model | 5 | 5.3 to 5.9 | 28.0 |
+| horam | pattern | 5 | 38.3 to 42.5 | 202.3 |
+| horam | power | 1 | 13.8 | 13.8 |
 | horam | reset | 1 | 0.0 | 0.0 |
-| horam | retention | 5 | 1.3 to 1.6 | 7.3 |
-| horam | rsnm | 150 | 0.0 to 0.0 | 1.3 |
-| horam | sa_offset | 150 | 0.1 to 0.1 | 11.6 |
-| horam | sense_delay | 5 | 0.1 to 0.1 | 0.6 |
-| horam | standby | 1 | 3.7 | 3.7 |
-| horam | wake | 5 | 10.6 to 12.4 | 56.7 |
+| horam | retention | 5 | 1.6 to 1.8 | 8.2 |
+| horam | rsnm | 150 | 0.0 to 0.0 | 1.2 |
+| horam | sa_offset | 150 | 0.1 to 0.1 | 13.7 |
+| horam | sense_delay | 5 | 0.1 to 0.1 | 0.5 |
+| horam | standby | 1 | 4.3 | 4.3 |
+| horam | wake | 5 | 10.7 to 12.4 | 59.4 |
 | horam | write_margin | 150 | 0.0 to 0.1 | 7.3 |
 | horam | faults | 1 | 6.3 | 6.3 |
-| horam_column | access | 2 | 2.2 to 2.4 | 4.6 |
-| horam_column | drc | 1 | 4.9 | 4.9 |
+| horam_column | access | 2 | 2.7 to 2.8 | 5.5 |
+| horam_column | drc | 1 | 3.1 | 3.1 |
 | horam_column | lvs | 1 | 0.0 | 0.0 |
 | horam_column | pex | 1 | 0.0 | 0.0 |
 | horam_column | faults | 1 | 0.1 | 0.1 |
-| horam_decoder | decoder_delay | 2 | 1.4 to 1.5 | 3.0 |
-| horam_decoder | drc | 1 | 3.4 | 3.4 |
+| horam_decoder | decoder_delay | 2 | 1.6 to 1.6 | 3.1 |
+| horam_decoder | drc | 1 | 1.9 | 1.9 |
 | horam_decoder | lvs | 1 | 0.0 | 0.0 |
 | horam_decoder | pex | 1 | 0.0 | 0.0 |
 | horam_decoder | faults | 1 | 0.1 | 0.1 |
 | horam_header | header_drop | 1 | 0.2 | 0.2 |
-| horam_header | drc | 1 | 0.4 | 0.4 |
+| horam_header | drc | 1 | 0.6 | 0.6 |
 | horam_header | lvs | 1 | 0.0 | 0.0 |
 | horam_header | pex | 1 | 0.0 | 0.0 |
-| horam_macro | access | 2 | 2.4 to 2.6 | 5.0 |
-| horam_macro | power | 1 | 11.5 | 11.5 |
-| horam_macro | drc | 1 | 3.2 | 3.2 |
-| horam_macro | lvs | 1 | 0.2 | 0.2 |
-| horam_macro | pex | 1 | 0.2 | 0.2 |
+| horam_macro | access | 2 | 2.7 to 2.9 | 5.6 |
+| horam_macro | power | 1 | 12.4 | 12.4 |
+| horam_macro | drc | 1 | 0.6 | 0.6 |
+| horam_macro | lvs | 1 | 0.5 | 0.5 |
+| horam_macro | pex | 1 | 0.5 | 0.5 |
 | horam_macro | lef | 1 | 0.0 | 0.0 |
 | horam_timing | timing_wlen | 2 | 0.1 to 0.1 | 0.2 |
-| horam_timing | drc | 1 | 0.5 | 0.5 |
+| horam_timing | drc | 1 | 0.3 | 0.3 |
 | horam_timing | lvs | 1 | 0.0 | 0.0 |
 | horam_timing | pex | 1 | 0.0 | 0.0 |
-| all | | 511 | | 361.3 |
+| all | | 511 | | 386.8 |
 
-The run took 55 min 30 s: 278 tests passed, all six configurations ended
+The run took 59 min 27 s: 278 tests passed, all six configurations ended
 SIGNOFF PASS, and the five planted faults were caught. The five pattern
-runs take five cores for 35 to 40 minutes and set the wall time; the
-specification of `signoff/horam.toml` took 48 minutes and its three planted
-faults 6 minutes after it, while the drawn blocks' configurations ran one
-after another on the eighth core. The same benches took 219.1 CPU minutes
-and 34 min 45 s in the clean-clone run of commit 4e45292 on the same kind of
-machine. Of the 142 minutes more, 11.5 are the new macro power bench. The
-rest points to a slower machine: the column's DRC, which no circuit change
-touches, took 4.9 minutes against 1.8, and the power bench on the circuit
-before the change (commit 5253b38) took 759 s of analysis here beside three
-other runs, against 8.8 minutes in that CI run. Every bench's time-out is at least three times
-its run above. The specification's 30-minute aim is not met, since one
-pattern run and a planted fault's rerun after it are the floor, 46 minutes
-in this run. The clean-clone `.ci/run` of commit 03e1f0d, which changed
-only documents and time-outs, gave the same figures in 58 min 28 s, with
-pattern runs of up to 40.6 minutes and a power run of 13.8 minutes, whose
-time-out is now 45 minutes. The clean-clone `.ci/run` of commit e86b10e
-passed again with the same figures in 59 min 13 s, with pattern runs of up
-to 43.2 minutes, whose time-out is now 135 minutes.
+runs take five cores for 38 to 43 minutes and set the wall time; the
+specification of `signoff/horam.toml` took 52 minutes and its three planted
+faults 6.3 minutes after it, while the drawn blocks' configurations ran one
+after another on the eighth core. Two planted faults rerun a bench of their
+own: the thin-oxide header reruns standby (5.2 minutes) and the decoder on
+the array's supply reruns the model at fast (6.2 minutes).
+
+Every bench's time-out is at least three times its slowest run in this CI
+run, the faults' reruns included: pattern 135 minutes (run 42.5), wake 40
+(12.4), power 45 (13.8), standby 18 (5.2 in the fault's rerun), model 20
+(6.2 in the fault's rerun), retention 6 (1.8), access 10 (2.8), flow 5
+(1.3), the macro's power 40 (12.4) and access 15 (2.9), the column's access
+10 (2.8) and the decoder's delay 10 (1.6); every other bench keeps
+signoff's 30-minute default against runs of at most 0.2 minutes. The
+specification's 30-minute aim for CI is not met, since one pattern run and
+a planted fault's rerun after it are the floor, 49 minutes in this run.
